@@ -1,0 +1,320 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
+C {ipin.sym} -600 -360 0 0 {name=p3 lab=inp}
+C {ipin.sym} -600 -340 0 0 {name=p4 lab=inn}
+C {opin.sym} -600 -320 0 0 {name=p5 lab=outp}
+C {opin.sym} -600 -300 0 0 {name=p6 lab=outn}
+C {iopin.sym} -600 -280 0 0 {name=p7 lab=cmsense_p}
+C {iopin.sym} -600 -260 0 0 {name=p8 lab=cmsense_n}
+C {ipin.sym} -600 -240 0 0 {name=p9 lab=vcm}
+C {iopin.sym} -600 -220 0 0 {name=p10 lab=ibias_p1}
+C {iopin.sym} -600 -200 0 0 {name=p11 lab=ibias_p2}
+C {iopin.sym} -600 -180 0 0 {name=p12 lab=ibias_n1}
+C {iopin.sym} -600 -160 0 0 {name=p13 lab=ibias_n2}
+C {ipin.sym} -600 -140 0 0 {name=p14 lab=enable}
+C {ipin.sym} -600 -120 0 0 {name=p15 lab=phi1b}
+C {ipin.sym} -600 -100 0 0 {name=p16 lab=phi2b}
+C {ipin.sym} -600 -80 0 0 {name=p17 lab=phi1c}
+C {ipin.sym} -600 -60 0 0 {name=p18 lab=phi2c}
+T {Folded cascode, PMOS input at vcmi, 10 uA units from the bias currents} -400 -370 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MINP L=1 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=foldn}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=tail}
+T {input pair, about 50 uA each, moderate inversion for gm} 110 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MINN L=1 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 440 30 0 1 {name=l6 sig_type=std_logic lab=foldp}
+C {lab_pin.sym} 400 0 0 0 {name=l7 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=tail}
+T {matches MINP, inp drives the outn side} 530 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MPBIAS L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 30 0 1 {name=l10 sig_type=std_logic lab=ibias_p1}
+C {lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=ibias_p1}
+C {lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {unit diode, 10 uA, low Vt keeps ibias_p1 above 0.8 V at ss_cold} 950 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MTAIL L=0.5 W=120 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 30 0 1 {name=l14 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1240 0 0 0 {name=l15 sig_type=std_logic lab=ibias_p1}
+C {lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {10 units, 100 uA tail, sets slew} 1370 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MTOPP L=0.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 30 0 1 {name=l18 sig_type=std_logic lab=sourcep}
+C {lab_pin.sym} 1660 0 0 0 {name=l19 sig_type=std_logic lab=ibias_p1}
+C {lab_pin.sym} 1700 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {5 units, 50 uA output branch} 1790 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MTOPN L=0.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 30 0 1 {name=l22 sig_type=std_logic lab=sourcen}
+C {lab_pin.sym} 2080 0 0 0 {name=l23 sig_type=std_logic lab=ibias_p1}
+C {lab_pin.sym} 2120 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {5 units, 50 uA output branch} 2210 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MPCASP L=1 W=120 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 190 0 1 {name=l25 sig_type=std_logic lab=sourcep}
+C {lab_pin.sym} 20 250 0 1 {name=l26 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -20 220 0 0 {name=l27 sig_type=std_logic lab=ibias_p2}
+C {lab_pin.sym} 20 220 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {PMOS cascode, wide for low Vdsat at 1.1 V output} 110 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=MPCASN L=1 W=120 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 190 0 1 {name=l29 sig_type=std_logic lab=sourcen}
+C {lab_pin.sym} 440 250 0 1 {name=l30 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 400 220 0 0 {name=l31 sig_type=std_logic lab=ibias_p2}
+C {lab_pin.sym} 440 220 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {PMOS cascode} 530 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 220 0 0 {name=MPCBIAS L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 190 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 250 0 1 {name=l34 sig_type=std_logic lab=ibias_p2}
+C {lab_pin.sym} 820 220 0 0 {name=l35 sig_type=std_logic lab=ibias_p2}
+C {lab_pin.sym} 860 220 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {narrow long diode, leaves about 0.2 V across the top sources} 950 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 220 0 0 {name=MNBIAS L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 190 0 1 {name=l37 sig_type=std_logic lab=ibias_n1}
+C {lab_pin.sym} 1280 250 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 220 0 0 {name=l39 sig_type=std_logic lab=ibias_n1}
+C {lab_pin.sym} 1280 220 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {unit diode, 10 uA at 5 uA/um} 1370 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=MSINKP L=2 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 190 0 1 {name=l41 sig_type=std_logic lab=foldp}
+C {lab_pin.sym} 1700 250 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 220 0 0 {name=l43 sig_type=std_logic lab=ibias_n1}
+C {lab_pin.sym} 1700 220 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {fixed part of the sink, 6 units} 1790 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 220 0 0 {name=MSINKCP L=2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 190 0 1 {name=l45 sig_type=std_logic lab=foldp}
+C {lab_pin.sym} 2120 250 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 220 0 0 {name=l47 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 2120 220 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {CMFB part of the sink, 4 units} 2210 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MNCASP L=1.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 410 0 1 {name=l49 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 20 470 0 1 {name=l50 sig_type=std_logic lab=foldp}
+C {lab_pin.sym} -20 440 0 0 {name=l51 sig_type=std_logic lab=ibias_n2}
+C {lab_pin.sym} 20 440 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {NMOS cascode} 110 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=MSINKN L=2 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 410 0 1 {name=l53 sig_type=std_logic lab=foldn}
+C {lab_pin.sym} 440 470 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 440 0 0 {name=l55 sig_type=std_logic lab=ibias_n1}
+C {lab_pin.sym} 440 440 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {fixed part of the sink, 6 units} 530 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MSINKCN L=2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 410 0 1 {name=l57 sig_type=std_logic lab=foldn}
+C {lab_pin.sym} 860 470 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 440 0 0 {name=l59 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 860 440 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {CMFB part of the sink, 4 units} 950 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=MNCASN L=1.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 410 0 1 {name=l61 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1280 470 0 1 {name=l62 sig_type=std_logic lab=foldn}
+C {lab_pin.sym} 1240 440 0 0 {name=l63 sig_type=std_logic lab=ibias_n2}
+C {lab_pin.sym} 1280 440 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {NMOS cascode} 1370 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=MNCBIAS L=2.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 410 0 1 {name=l65 sig_type=std_logic lab=ibias_n2}
+C {lab_pin.sym} 1700 470 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 440 0 0 {name=l67 sig_type=std_logic lab=ibias_n2}
+C {lab_pin.sym} 1700 440 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {narrow long diode, puts the folding nodes near 0.3 V} 1790 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 440 0 0 {name=MREFP L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 410 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 470 0 1 {name=l70 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 2080 440 0 0 {name=l71 sig_type=std_logic lab=ibias_p1}
+C {lab_pin.sym} 2120 440 0 1 {name=l72 sig_type=std_logic lab=vdd}
+T {replica, one PMOS unit} 2210 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MREFN L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l73 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 20 690 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 660 0 0 {name=l75 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 20 660 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {replica, one sink unit, gives the control level of a balanced sink} 110 700 0 0 0.2 0.2 {}
+T {Switched-capacitor CMFB, sense 2 units and switched 1 unit per side} -400 230 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 660 0 0 {name=CSENSEP1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 630 0 1 {name=l77 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 420 690 0 1 {name=l78 sig_type=std_logic lab=cmsense_p}
+T {sense capacitor unit, 53 fF} 530 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 660 0 0 {name=CSENSEP2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 630 0 1 {name=l79 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 840 690 0 1 {name=l80 sig_type=std_logic lab=cmsense_p}
+T {sense capacitor unit, 53 fF} 950 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 660 0 0 {name=CFLYP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 630 0 1 {name=l81 sig_type=std_logic lab=flyctlp}
+C {lab_pin.sym} 1260 690 0 1 {name=l82 sig_type=std_logic lab=flyoutp}
+T {switched capacitor unit, 53 fF} 1370 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=MFLYCMP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 630 0 1 {name=l83 sig_type=std_logic lab=flyoutp}
+C {lab_pin.sym} 1700 690 0 1 {name=l84 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1660 660 0 0 {name=l85 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 1700 660 0 1 {name=l86 sig_type=std_logic lab=vss}
+T {boosted, near 0.9 V} 1790 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 660 0 0 {name=MFLYOUTP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 630 0 1 {name=l87 sig_type=std_logic lab=flyoutp}
+C {lab_pin.sym} 2120 690 0 1 {name=l88 sig_type=std_logic lab=cmsense_p}
+C {lab_pin.sym} 2080 660 0 0 {name=l89 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 2120 660 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {boosted, near 0.9 V} 2210 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 880 0 0 {name=MFLYREFP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 850 0 1 {name=l91 sig_type=std_logic lab=flyctlp}
+C {lab_pin.sym} 20 910 0 1 {name=l92 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} -20 880 0 0 {name=l93 sig_type=std_logic lab=phi1c}
+C {lab_pin.sym} 20 880 0 1 {name=l94 sig_type=std_logic lab=vss}
+T {plain phase, low Vt for the 0.8 V control level at ss_cold} 110 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 880 0 0 {name=MFLYCTLP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 850 0 1 {name=l95 sig_type=std_logic lab=flyctlp}
+C {lab_pin.sym} 440 910 0 1 {name=l96 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 400 880 0 0 {name=l97 sig_type=std_logic lab=phi2c}
+C {lab_pin.sym} 440 880 0 1 {name=l98 sig_type=std_logic lab=vss}
+T {plain phase, low Vt} 530 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 880 0 0 {name=CSENSEN1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 850 0 1 {name=l99 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 840 910 0 1 {name=l100 sig_type=std_logic lab=cmsense_n}
+T {sense capacitor unit, 53 fF} 950 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 880 0 0 {name=CSENSEN2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 850 0 1 {name=l101 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1260 910 0 1 {name=l102 sig_type=std_logic lab=cmsense_n}
+T {sense capacitor unit, 53 fF} 1370 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 880 0 0 {name=CFLYN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 850 0 1 {name=l103 sig_type=std_logic lab=flyctln}
+C {lab_pin.sym} 1680 910 0 1 {name=l104 sig_type=std_logic lab=flyoutn}
+T {switched capacitor unit, 53 fF} 1790 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 880 0 0 {name=MFLYCMN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 850 0 1 {name=l105 sig_type=std_logic lab=flyoutn}
+C {lab_pin.sym} 2120 910 0 1 {name=l106 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2080 880 0 0 {name=l107 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 2120 880 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {boosted, near 0.9 V} 2210 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MFLYOUTN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l109 sig_type=std_logic lab=flyoutn}
+C {lab_pin.sym} 20 1130 0 1 {name=l110 sig_type=std_logic lab=cmsense_n}
+C {lab_pin.sym} -20 1100 0 0 {name=l111 sig_type=std_logic lab=phi2b}
+C {lab_pin.sym} 20 1100 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {boosted, near 0.9 V} 110 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1100 0 0 {name=MFLYREFN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 1070 0 1 {name=l113 sig_type=std_logic lab=flyctln}
+C {lab_pin.sym} 440 1130 0 1 {name=l114 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 400 1100 0 0 {name=l115 sig_type=std_logic lab=phi1c}
+C {lab_pin.sym} 440 1100 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {plain phase, low Vt for the 0.8 V control level at ss_cold} 530 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1100 0 0 {name=MFLYCTLN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 1070 0 1 {name=l117 sig_type=std_logic lab=flyctln}
+C {lab_pin.sym} 860 1130 0 1 {name=l118 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 820 1100 0 0 {name=l119 sig_type=std_logic lab=phi2c}
+C {lab_pin.sym} 860 1100 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {plain phase, low Vt} 950 1140 0 0 0.2 0.2 {}
+T {Output reset and ties to vcm in track} -400 680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1100 0 0 {name=MRESET L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1070 0 1 {name=l121 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1280 1130 0 1 {name=l122 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1240 1100 0 0 {name=l123 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 1280 1100 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {boosted reset, under 5 kohm at ss_cold} 1370 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MTIEP L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1070 0 1 {name=l125 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1700 1130 0 1 {name=l126 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1660 1100 0 0 {name=l127 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 1700 1100 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {boosted tie to vcm} 1790 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1100 0 0 {name=MTIEN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1070 0 1 {name=l129 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2120 1130 0 1 {name=l130 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2080 1100 0 0 {name=l131 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 2120 1100 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {boosted tie to vcm} 2210 1140 0 0 0.2 0.2 {}
+T {Power-down, output pull-downs delayed until the boosted phases have dropped} -400 800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MPDINVP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1350 0 1 {name=l134 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} -20 1320 0 0 {name=l135 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 20 1320 0 1 {name=l136 sig_type=std_logic lab=vdd}
+T {enable inverter} 110 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=MPDINVN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1290 0 1 {name=l137 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 440 1350 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 1320 0 0 {name=l139 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 440 1320 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {enable inverter} 530 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1320 0 0 {name=MDLYP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1290 0 1 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 1350 0 1 {name=l142 sig_type=std_logic lab=delayed}
+C {lab_pin.sym} 820 1320 0 0 {name=l143 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 860 1320 0 1 {name=l144 sig_type=std_logic lab=vdd}
+T {fast rise on wake-up} 950 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MDLYN L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1290 0 1 {name=l145 sig_type=std_logic lab=delayed}
+C {lab_pin.sym} 1280 1350 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 1320 0 0 {name=l147 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 1280 1320 0 1 {name=l148 sig_type=std_logic lab=vss}
+T {long device, slow fall sets the pull-down delay} 1370 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1320 0 0 {name=CDLY model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 1290 0 1 {name=l149 sig_type=std_logic lab=delayed}
+C {lab_pin.sym} 1680 1350 0 1 {name=l150 sig_type=std_logic lab=vss}
+T {delay capacitor} 1790 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1320 0 0 {name=MLATEP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1290 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 1350 0 1 {name=l152 sig_type=std_logic lab=pulldown}
+C {lab_pin.sym} 2080 1320 0 0 {name=l153 sig_type=std_logic lab=delayed}
+C {lab_pin.sym} 2120 1320 0 1 {name=l154 sig_type=std_logic lab=vdd}
+T {delayed power-down level} 2210 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MLATEN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 1 {name=l155 sig_type=std_logic lab=pulldown}
+C {lab_pin.sym} 20 1570 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1540 0 0 {name=l157 sig_type=std_logic lab=delayed}
+C {lab_pin.sym} 20 1540 0 1 {name=l158 sig_type=std_logic lab=vss}
+T {delayed power-down level} 110 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1540 0 0 {name=MPDOUTP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1510 0 1 {name=l159 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 440 1570 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 1540 0 0 {name=l161 sig_type=std_logic lab=pulldown}
+C {lab_pin.sym} 440 1540 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {output pull-down} 530 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1540 0 0 {name=MPDOUTN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1510 0 1 {name=l163 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 860 1570 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1540 0 0 {name=l165 sig_type=std_logic lab=pulldown}
+C {lab_pin.sym} 860 1540 0 1 {name=l166 sig_type=std_logic lab=vss}
+T {output pull-down} 950 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1540 0 0 {name=MPDCMFB L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1510 0 1 {name=l167 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1280 1570 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 1540 0 0 {name=l169 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 1280 1540 0 1 {name=l170 sig_type=std_logic lab=vss}
+T {control node pull-down} 1370 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1540 0 0 {name=MPDREF L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1510 0 1 {name=l171 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 1700 1570 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 1540 0 0 {name=l173 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 1700 1540 0 1 {name=l174 sig_type=std_logic lab=vss}
+T {replica pull-down} 1790 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1540 0 0 {name=MPDN1 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1510 0 1 {name=l175 sig_type=std_logic lab=ibias_n1}
+C {lab_pin.sym} 2120 1570 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 1540 0 0 {name=l177 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 2120 1540 0 1 {name=l178 sig_type=std_logic lab=vss}
+T {diode off} 2210 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MPDN2 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l179 sig_type=std_logic lab=ibias_n2}
+C {lab_pin.sym} 20 1790 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1760 0 0 {name=l181 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 20 1760 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {diode off} 110 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=MPDP1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1730 0 1 {name=l183 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 1790 0 1 {name=l184 sig_type=std_logic lab=ibias_p1}
+C {lab_pin.sym} 400 1760 0 0 {name=l185 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 440 1760 0 1 {name=l186 sig_type=std_logic lab=vdd}
+T {diode off} 530 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1760 0 0 {name=MPDP2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1730 0 1 {name=l187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 1790 0 1 {name=l188 sig_type=std_logic lab=ibias_p2}
+C {lab_pin.sym} 820 1760 0 0 {name=l189 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 860 1760 0 1 {name=l190 sig_type=std_logic lab=vdd}
+T {diode off} 950 1800 0 0 0.2 0.2 {}
