@@ -2,12 +2,21 @@
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias clockgen sampler ota
+SCHEMATICS := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dousamp.toml
 
-.PHONY: all netlists test sim check accuracy clean
+.PHONY: all schematics netlists test sim check accuracy clean
 
 all: netlists
+
+# The schematics are drawn from their device lists; check that they are current.
+schematics:
+	@for leaf in $(LEAVES); do \
+	  tclsh xschem/draft/sch.tcl xschem/draft/$$leaf.txt build/draft/$$leaf.sch || exit 1; \
+	  cmp -s build/draft/$$leaf.sch xschem/$$leaf.sch || { echo "xschem/$$leaf.sch is not drawn from xschem/draft/$$leaf.txt"; exit 1; }; \
+	done
+	@echo "schematics match their device lists"
 
 netlists: $(NETLISTS)
 
@@ -18,6 +27,21 @@ build/xschem/%.spice: xschem/%.sch
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
+
+test:
+	tclsh tests/all.tcl
+
+sim: netlists
+	signoff sim $(CONFIG) sfdr --corner tt
+
+check: schematics netlists test
+	signoff run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+accuracy: netlists
+	signoff sim $(CONFIG) sfdr --corner tt
+	signoff sim $(CONFIG) sfdr_fine --corner tt
 
 clean:
 	rm -rf build spec

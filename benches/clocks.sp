@@ -1,16 +1,16 @@
 * Clock generator phases, boost levels and power-down current
 
-* Supplies and vcm as the top feeds it
+* Feed vdd, and vcm as the top does
 vvdd vdd 0 {vdd}
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 1k
 cvcm vcm 0 10p
 
-* Clock at 10 MHz, high is track
+* Drive the clock at 10 MHz, high is track
 vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk 50
 
-* Power-down to 400 ns, precharge for three cycles, run, power-down at 1500 ns
+* Hold power-down to 400 ns, precharge for three cycles, run, power down at 1500 ns
 venable enable_src 0 pulse(0 {vdd} 400.5n 0.2n 0.2n 1099.8n 10u)
 renable enable_src enable 50
 vprecharge precharge_src 0 pulse({vdd} 0 700.5n 0.2n 0.2n 10u 20u)
@@ -18,7 +18,7 @@ rprecharge precharge_src precharge 50
 
 xdut vdd 0 clk enable precharge vcm phi1 phi1_n phi1e phi2 phi2_n phi1b phi2b phi1c phi2c clockgen
 
-* Next-stage loads
+* Load the outputs as the next stages do
 cphi1 phi1 0 60f
 cphi2 phi2 0 60f
 cphi1_n phi1_n 0 40f
@@ -30,7 +30,7 @@ cphi1c phi1c 0 15f
 cphi2c phi2c 0 15f
 
 .control
-save v(vdd) v(clk) v(phi1) v(phi2) v(phi1e) v(phi1_n) v(phi2_n) v(phi1b) v(phi2b) v(phi1c) v(phi2c) v(vcm) i(vvdd)
+save v(vdd) v(clk) v(phi1) v(phi2) v(phi1e) v(phi1_n) v(phi2_n) v(phi1b) v(phi2b) v(phi1c) v(phi2c) v(vcm) i(vvdd) i(vvcm)
 save v(xdut.tap1) v(xdut.tap2) v(xdut.charge1) v(xdut.charge2) v(xdut.sink1) v(xdut.sink2)
 tran 20p 1700n 0 0.2n
 
@@ -146,7 +146,23 @@ let run_ua = -1e6*i_run
 echo "pd_ua = $&pd_ua"
 echo "run_ua = $&run_ua"
 
-* Check the idle state after power-down
+* Report what the boosters draw from vcm
+meas tran ivcm_pd avg i(vvcm) from=100n to=400n
+meas tran ivcm_run avg i(vvcm) from=1000n to=1400n
+meas tran vcm_top max v(vcm) from=1000n to=1400n
+meas tran vcm_bottom min v(vcm) from=1000n to=1400n
+let pd_vcm_ua = -1e6*ivcm_pd
+let run_vcm_ua = -1e6*ivcm_run
+let vcm_ripple_mv = 1e3*(vcm_top - vcm_bottom)
+echo "pd_vcm_ua = $&pd_vcm_ua"
+echo "run_vcm_ua = $&run_vcm_ua"
+echo "vcm_ripple_mv = $&vcm_ripple_mv"
+
+* Check the idle phases in precharge and after power-down
+meas tran pre_phi1 max v(phi1) from=400n to=700n
+meas tran pre_phi2 max v(phi2) from=400n to=700n
+meas tran pre_phi1e min v(phi1e) from=400n to=700n
+meas tran release_phi2c max v(phi2c) from=400n to=449n
 meas tran b1_end max v(phi1b) from=1520n to=1700n
 meas tran b2_end max v(phi2b) from=1520n to=1700n
 meas tran b_drop when v(phi1b)=0.1 fall=last

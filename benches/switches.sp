@@ -1,10 +1,10 @@
 * Sampler switches at 0.7, 0.9 and 1.1 V
 
-* Supplies and references
+* Drive supplies and references
 vvdd vdd 0 {vdd}
 vvcmi vcmi 0 0.35
 
-* Clocks at 10 MHz, phi1e falls 1 ns before phi1
+* Drive clocks at 10 MHz, phi1e falling 1 ns before phi1
 vphi1 phi1_drive 0 pulse(0 {vdd} 1n 0.2n 0.2n 46.8n 100n)
 rphi1 phi1_drive phi1 50
 vphi1_n phi1_n_drive 0 pulse({vdd} 0 1n 0.2n 0.2n 46.8n 100n)
@@ -16,9 +16,9 @@ rphi2 phi2_drive phi2 50
 vphi2_n phi2_n_drive 0 pulse({vdd} 0 50n 0.2n 0.2n 46.8n 100n)
 rphi2_n phi2_n_drive phi2_n 50
 
-* Ron samplers: each input ramps 0.2 V across its level in track, and each
-* output does the same in hold. Summing nodes are held at vcmi through
-* ammeters, so the ramp current through the switch is read exactly.
+* Ramp each input 0.2 V across its level in track, and each output in hold.
+* The summing nodes sit on vcmi through ammeters, so the ramp current through
+* the switch is read exactly.
 vinp1 inp1_drive 0 pwl(0 0.7 228n 0.7 229n 0.60 233n 0.80 238n 0.7)
 rinp1 inp1_drive inp1 100
 vinn1 inn1_drive 0 pwl(0 0.7 228n 0.7 229n 0.60 233n 0.80 238n 0.7)
@@ -47,8 +47,8 @@ vsump3 sump3 vcmi 0
 vsumn3 sumn3 vcmi 0
 xs3 vdd 0 inp3 inn3 outp3 outn3 sump3 sumn3 vcmi phi1 phi1_n phi1e phi2 phi2_n sampler
 
-* Tracking sampler: 0.8 V differential input step during each hold, summing
-* nodes free on the bottom-plate switches with the OTA input load
+* Step the tracking instance by 0.8 V differential during each hold. Its
+* summing nodes are free on the bottom-plate switches with the OTA input load.
 vinp4 inp4_drive 0 pulse(0.7 1.1 50n 1n 1n 99n 200n)
 rinp4 inp4_drive inp4 100
 vinn4 inn4_drive 0 pulse(1.1 0.7 50n 1n 1n 99n 200n)
@@ -63,18 +63,20 @@ xs4 vdd 0 inp4 inn4 outp4 outn4 sump4 sumn4 vcmi phi1 phi1_n phi1e phi2 phi2_n s
 save v(inp1) v(inn1) v(outp1) v(outn1) v(xs1.topp) v(xs1.topn) v(xs1.gate_inp) v(xs1.gate_inn)
 save vsump1#branch vsumn1#branch v(inp2) v(inn2) v(outp2) v(outn2) v(xs2.topp) v(xs2.topn)
 save v(xs2.gate_inp) v(xs2.gate_inn) vsump2#branch vsumn2#branch v(inp3) v(inn3) v(outp3) v(outn3)
-save v(xs3.topp) v(xs3.topn) v(xs3.gate_inp) v(xs3.gate_inn) vsump3#branch vsumn3#branch v(vdd) v(xs4.topp)
-save v(xs4.topn) v(sump4) v(sumn4) v(phi1) v(phi1_n) v(phi1e) v(phi2) v(phi2_n)
-save v(sumn3) v(sump3) v(vcmi) v(xs3.boost_fan) v(xs3.boost_fap) v(xs3.boost_inn) v(xs3.boost_inp) v(xs3.cas_fan)
-save v(xs3.cas_fap) v(xs3.cas_inn) v(xs3.cas_inp) v(xs3.ctl_fan) v(xs3.ctl_fap) v(xs3.ctl_inn) v(xs3.ctl_inp) v(xs3.gate_fan)
-save v(xs3.gate_fap) v(xs3.hold_fan) v(xs3.hold_fap) v(xs3.hold_inn) v(xs3.hold_inp) v(xs3.lower_fan) v(xs3.lower_fap) v(xs3.lower_inn)
-save v(xs3.lower_inp) v(inn4) v(inp4) v(outn4) v(outp4) v(xs4.boost_fan) v(xs4.boost_fap) v(xs4.boost_inn)
-save v(xs4.boost_inp) v(xs4.cas_fan) v(xs4.cas_fap) v(xs4.cas_inn) v(xs4.cas_inp) v(xs4.ctl_fan) v(xs4.ctl_fap) v(xs4.ctl_inn)
-save v(xs4.ctl_inp) v(xs4.gate_fan) v(xs4.gate_fap) v(xs4.gate_inn) v(xs4.gate_inp) v(xs4.hold_fan) v(xs4.hold_fap) v(xs4.hold_inn)
-save v(xs4.hold_inp) v(xs4.lower_fan) v(xs4.lower_fap) v(xs4.lower_inn) v(xs4.lower_inp)
+save v(xs3.topp) v(xs3.topn) v(xs3.gate_inp) v(xs3.gate_inn) vsump3#branch vsumn3#branch v(vdd) vvdd#branch
+save v(xs4.topp) v(xs4.topn) v(sump4) v(sumn4) v(phi1) v(phi1_n) v(phi1e) v(phi2)
+save v(phi2_n) v(sumn3) v(sump3) v(vcmi) v(xs3.boost_fan) v(xs3.boost_fap) v(xs3.boost_inn) v(xs3.boost_inp)
+save v(xs3.cas_fan) v(xs3.cas_fap) v(xs3.cas_inn) v(xs3.cas_inp) v(xs3.ctl_fan) v(xs3.ctl_fap) v(xs3.ctl_inn) v(xs3.ctl_inp)
+save v(xs3.gate_fan) v(xs3.gate_fap) v(xs3.hold_fan) v(xs3.hold_fap) v(xs3.hold_inn) v(xs3.hold_inp) v(xs3.lower_fan) v(xs3.lower_fap)
+save v(xs3.lower_inn) v(xs3.lower_inp) v(inn4) v(inp4) v(outn4) v(outp4) v(xs4.boost_fan) v(xs4.boost_fap)
+save v(xs4.boost_inn) v(xs4.boost_inp) v(xs4.cas_fan) v(xs4.cas_fap) v(xs4.cas_inn) v(xs4.cas_inp) v(xs4.ctl_fan) v(xs4.ctl_fap)
+save v(xs4.ctl_inn) v(xs4.ctl_inp) v(xs4.gate_fan) v(xs4.gate_fap) v(xs4.gate_inn) v(xs4.gate_inp) v(xs4.hold_fan) v(xs4.hold_fap)
+save v(xs4.hold_inn) v(xs4.hold_inp) v(xs4.lower_fan) v(xs4.lower_fap) v(xs4.lower_inn) v(xs4.lower_inp)
+
+* Run three clock periods
 tran 0.1n 300n 0 0.2n
 
-* Resistance at the middle of each ramp
+* Read resistance at the middle of each ramp
 define mx(a, b) 0.5*(a + b + abs(a - b))
 let ron_in = 0
 let ron_fa = 0
@@ -134,13 +136,13 @@ let ron_in = mx(ron_in, r_in_n3)
 let ron_fa = mx(ron_fa, r_fa_n3)
 let vgs_min = -mx(-vgs_min, -vgs_n3)
 
-* Tracking time constant from the 63% and 86% points
+* Take the tracking time constant from the 63% and 86% points
 let vdiff = v(xs4.topp) - v(xs4.topn) - v(sump4) + v(sumn4)
 meas tran t63 when vdiff=-0.1056 td=200n fall=1
 meas tran t86 when vdiff=-0.2918 td=200n fall=1
 let track_f3db_mhz = 1e-6/(2*3.14159265*(t86 - t63))
 
-* Largest terminal pair and junction forward bias, instances at 1.1 V and stepped
+* Find the largest terminal pair and junction forward bias at 1.1 V and stepped
 let vmax = 0
 let vfwd = -10
 let vmax = mx(vmax, vecmax(abs(v(inp3)-v(xs3.gate_inp))))
@@ -452,6 +454,10 @@ let vfwd = mx(vfwd, vecmax(-v(sump4)))
 let vfwd = mx(vfwd, vecmax(-v(vcmi)))
 let vfwd = mx(vfwd, vecmax(-v(sumn4)))
 
+* Average the bootstrap supply current of one sampler
+meas tran ivdd avg i(vvdd) from=100n to=300n
+let idd_ua = -1e6*ivdd/4
+
 let vgs_ratio_min = vgs_min/v(vdd)[0]
 echo ron_in_ohm = $&ron_in
 echo ron_fa_ohm = $&ron_fa
@@ -459,6 +465,7 @@ echo vgs_ratio_min = $&vgs_ratio_min
 echo track_f3db_mhz = $&track_f3db_mhz
 echo vmax_pair_v = $&vmax
 echo vfwd_max_v = $&vfwd
+echo idd_ua = $&idd_ua
 .endc
 
 .end

@@ -1,23 +1,27 @@
 #!/usr/bin/env tclsh
-# Held-output spectrum and power from a bench's raw file
+# Held-output figures from a bench's raw file
 
 set here [file dirname [file normalize [info script]]]
-foreach part {raw sample spectrum} {
+foreach part {raw sample spectrum settle} {
     source [file join $here $part.tcl]
 }
 
-# Parse options: raw file, record length, cycles skipped, sampling offset.
 proc usage {} {
-    puts stderr "usage: held.tcl RAW \[--skip N\] \[--count N\] \[--before SECONDS\] \[--vdd VOLTS\] \[--release SECONDS\] \[--vcm VOLTS\]"
+    puts stderr "usage: held.tcl sfdr|function|settle|wake RAW \[--skip N\] \[--count N\] \[--before SECONDS\]\
+        \[--release SECONDS\] \[--vcm VOLTS\] \[--vdd VOLTS\] \[--read SECONDS\] \[--final SECONDS\] \[--band VOLTS\]"
     exit 2
 }
-if {[llength $argv] < 1} usage
-set options [dict create --skip 8 --count 64 --before 1e-9 --vdd "" --release 0 --vcm 0.9]
-set path [lindex $argv 0]
-foreach {key value} [lrange $argv 1 end] {
+
+# Parse the mode, the raw file and the options.
+if {[llength $argv] < 2} usage
+lassign $argv mode path
+if {$mode ni {sfdr function settle wake}} usage
+set options [dict create --skip 8 --count 64 --before 1e-9 --release 0 --vcm 0.9 --vdd "" --read "" --final "" --band 1e-3]
+foreach {key value} [lrange $argv 2 end] {
     if {![dict exists $options $key] || $value eq ""} usage
     dict set options $key $value
 }
+dict with options {}
 if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
     set path [file join $env(SIGNOFF_DIR) $path]
 }
@@ -25,68 +29,154 @@ set vdd [dict get $options --vdd]
 if {$vdd eq "" && [info exists env(SIGNOFF_VDD)]} {
     set vdd $env(SIGNOFF_VDD)
 }
-if {![string is double -strict $vdd]} {
-    puts stderr "held: no supply voltage (--vdd or SIGNOFF_VDD)"
-    exit 1
+
+# Rising clock edges after the release; each ends a hold phase.
+proc rises {plot vdd release} {
+    set result {}
+    foreach edge [sample::crossings [raw::vector $plot time] [raw::vector $plot v(clk)] [expr {$vdd / 2.0}] rise] {
+        if {$edge > $release} {
+            lappend result $edge
+        }
+    }
+    return $result
+}
+
+# Differential output at each instant.
+proc held {plot instants} {
+    set time [raw::vector $plot time]
+    set result {}
+    foreach p [sample::at $time [raw::vector $plot v(outp)] $instants] n [sample::at $time [raw::vector $plot v(outn)] $instants] {
+        lappend result [expr {$p - $n}]
+    }
+    return $result
+}
+
+# Output common-mode error against vcm at one instant, in mV.
+proc cm_error {plot instant vcm} {
+    set time [raw::vector $plot time]
+    set p [lindex [sample::at $time [raw::vector $plot v(outp)] [list $instant]] 0]
+    set n [lindex [sample::at $time [raw::vector $plot v(outn)] [list $instant]] 0]
+    return [expr {(($p + $n) / 2.0 - $vcm) * 1e3}]
+}
+
+# Mean of a current over a window, by the trapezoid rule.
+proc mean {times values start stop} {
+    set sum 0.0
+    set previous ""
+    foreach t $times v $values {
+        if {$t < $start || $t > $stop} continue
+        if {$previous ne ""} {
+            set sum [expr {$sum + 0.5 * ($v + $last) * ($t - $previous)}]
+        }
+        set previous $t
+        set last $v
+    }
+    if {$previous eq ""} {
+        error "no points between $start and $stop"
+    }
+    return [expr {$sum / ($stop - $start)}]
+}
+
+proc need {edges count what} {
+    if {[llength $edges] < $count} {
+        error "only [llength $edges] $what after the release, $count needed"
+    }
 }
 
 if {[catch {
+    if {![string is double -strict $vdd]} {
+        error "no supply voltage (--vdd or SIGNOFF_VDD)"
+    }
     puts "reading $path"
     set plot [raw::read $path]
-    set time [raw::vector $plot time]
-    set clock [raw::vector $plot v(clk)]
-    set outp [raw::vector $plot v(outp)]
-    set outn [raw::vector $plot v(outn)]
-    set supply [raw::vector $plot i(vdd)]
+    set edges [rises $plot $vdd ${--release}]
+    set figures {}
 
-    # read each sample just before the clock rises, which ends hold
-    set edges {}
-    foreach edge [sample::crossings $time $clock [expr {$vdd / 2.0}] rise] {
-        if {$edge > [dict get $options --release]} {
-            lappend edges $edge
+    switch $mode {
+        sfdr {
+            # sample just before each rise, after the settling cycles
+            need $edges [expr {${--skip} + ${--count}}] "clock rises"
+            set instants [lmap edge [lrange $edges ${--skip} [expr {${--skip} + ${--count} - 1}]] {expr {$edge - ${--before}}}]
+            set result [spectrum::analyse [held $plot $instants]]
+            puts "tone bin [dict get $result bin], [format %.4f [dict get $result tone]] V; largest spur in bin [dict get $result spur_bin]"
+            set period [expr {[lindex $instants 1] - [lindex $instants 0]}]
+            set current [mean [raw::vector $plot time] [raw::vector $plot i(vdd)] [expr {[lindex $instants 0] - $period}] [lindex $instants end]]
+            lappend figures sfdr_db [format %.3f [dict get $result sfdr_db]] \
+                sndr_db [format %.3f [dict get $result sndr_db]] \
+                tone_v [format %.5f [dict get $result tone]] \
+                cm_error_mv [format %.3f [cm_error $plot [lindex $instants 0] ${--vcm}]] \
+                power_mw [format %.5f [expr {-$current * $vdd * 1e3}]]
         }
-    }
-    set skip [dict get $options --skip]
-    set count [dict get $options --count]
-    if {[llength $edges] < $skip + $count} {
-        error "only [llength $edges] clock rises after the release, $skip + $count needed"
-    }
-    set before [dict get $options --before]
-    set instants {}
-    foreach edge [lrange $edges $skip [expr {$skip + $count - 1}]] {
-        lappend instants [expr {$edge - $before}]
-    }
-    set held {}
-    foreach p [sample::at $time $outp $instants] n [sample::at $time $outn $instants] {
-        lappend held [expr {$p - $n}]
-    }
-    set result [spectrum::analyse $held]
-    set cm [expr {([lindex [sample::at $time $outp [lrange $instants 0 0]] 0] + \
-                   [lindex [sample::at $time $outn [lrange $instants 0 0]] 0]) / 2.0}]
-
-    # average supply current over the record, by the trapezoid rule
-    set start [expr {[lindex $instants 0] - ([lindex $instants 1] - [lindex $instants 0])}]
-    set stop [lindex $instants end]
-    set charge 0.0
-    set previousTime ""
-    foreach t $time i $supply {
-        if {$t >= $start && $t <= $stop} {
-            if {$previousTime ne ""} {
-                set charge [expr {$charge + 0.5 * ($i + $previousCurrent) * ($t - $previousTime)}]
+        function {
+            # pair the input at each fall of phi1e with the output at the end of that hold
+            set time [raw::vector $plot time]
+            set falls [sample::crossings $time [raw::vector $plot v(xdut.phi1e)] [expr {$vdd / 2.0}] fall]
+            set pairs {}
+            foreach fall $falls {
+                if {$fall <= ${--release}} continue
+                set next [lsearch -inline -real -sorted -bisect $edges $fall]
+                set index [lsearch -exact -real $edges $next]
+                if {$index + 1 < [llength $edges]} {
+                    lappend pairs $fall [expr {[lindex $edges [expr {$index + 1}]] - ${--before}}]
+                }
             }
-            set previousTime $t
-            set previousCurrent $i
+            need $pairs [expr {2 * (${--skip} + ${--count})}] "samples"
+            set pairs [lrange $pairs [expr {2 * ${--skip}}] [expr {2 * (${--skip} + ${--count}) - 1}]]
+            set worst 0.0
+            foreach {fall read} $pairs {
+                set input [expr {[lindex [sample::at $time [raw::vector $plot v(inp)] [list $fall]] 0] - \
+                                 [lindex [sample::at $time [raw::vector $plot v(inn)] [list $fall]] 0]}]
+                set output [lindex [held $plot [list $read]] 0]
+                set difference [expr {$output - $input}]
+                if {abs($difference) > abs($worst)} {
+                    set worst $difference
+                }
+            }
+            lappend figures error_mv [format %.4f [expr {abs($worst) * 1e3}]] \
+                signed_error_mv [format %.4f [expr {$worst * 1e3}]] \
+                cm_error_mv [format %.3f [cm_error $plot [lindex $pairs 1] ${--vcm}]]
+        }
+        settle {
+            # differential output at the nominal end of hold against the end of the stretched hold
+            if {${--read} eq "" || ${--final} eq ""} {
+                error "settle needs --read and --final"
+            }
+            set time [raw::vector $plot time]
+            set outp [raw::vector $plot v(outp)]
+            set outn [raw::vector $plot v(outn)]
+            set difference [lmap p $outp n $outn {expr {$p - $n}}]
+            set residual [settle::residual $time $difference ${--read} ${--final}]
+            lappend figures error_mv [format %.4f [expr {abs($residual) * 1e3}]] \
+                signed_error_mv [format %.4f [expr {$residual * 1e3}]] \
+                final_v [format %.5f [lindex [sample::at $time $difference [list ${--final}]] 0]]
+        }
+        wake {
+            # first sample after which every sample stays within the band of the value at --final
+            if {${--final} eq ""} {
+                error "wake needs --final, the instant of the steady value"
+            }
+            set instants [lmap edge $edges {expr {$edge - ${--before}}}]
+            set instants [lmap instant $instants {if {$instant <= ${--final}} {set instant} else continue}]
+            need $instants 2 "samples"
+            set steady [lindex [held $plot [list ${--final}]] 0]
+            set values [held $plot $instants]
+            set first ""
+            for {set index [expr {[llength $values] - 1}]} {$index >= 0} {incr index -1} {
+                if {abs([lindex $values $index] - $steady) > ${--band}} break
+                set first [lindex $instants $index]
+            }
+            if {$first eq ""} {
+                error "no sample within [expr {${--band} * 1e3}] mV of the steady value"
+            }
+            lappend figures time_ns [format %.2f [expr {($first - ${--release}) * 1e9}]] \
+                steady_v [format %.5f $steady]
         }
     }
-    set power [expr {-$charge / ($stop - $start) * $vdd * 1e3}]
 } message]} {
     puts stderr "held: $message"
     exit 1
 }
 
-puts "tone bin [dict get $result bin], amplitude [format %.4f [dict get $result tone]] V, largest spur in bin [dict get $result spur_bin]"
-puts "sfdr_db = [format %.3f [dict get $result sfdr_db]]"
-puts "sndr_db = [format %.3f [dict get $result sndr_db]]"
-puts "tone_v = [format %.5f [dict get $result tone]]"
-puts "cm_error_mv = [format %.3f [expr {($cm - [dict get $options --vcm]) * 1e3}]]"
-puts "power_mw = [format %.5f $power]"
+foreach {name value} $figures {
+    puts "$name = $value"
+}

@@ -2,6 +2,7 @@
 
 package require tcltest
 namespace import ::tcltest::*
+::tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {raw sample spectrum settle} {

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by xschem/draft/sch.tcl from xschem/draft/bias.txt. Edit the list, not this file.} -600 -520 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -360 0 0 {name=p3 lab=iref}

@@ -41,24 +41,24 @@ C {lab_pin.sym} 860 30 0 1 {name=l10 sig_type=std_logic lab=ibias_p1}
 C {lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=ibias_p1}
 C {lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {unit diode, 10 uA, low Vt keeps ibias_p1 above 0.8 V at ss_cold} 950 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MTAIL L=0.5 W=120 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MTAIL L=0.5 W=144 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 30 0 1 {name=l14 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1240 0 0 0 {name=l15 sig_type=std_logic lab=ibias_p1}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {10 units, 100 uA tail, sets slew} 1370 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MTOPP L=0.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {12 units, 120 uA tail, sets slew} 1370 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MTOPP L=0.5 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 30 0 1 {name=l18 sig_type=std_logic lab=sourcep}
 C {lab_pin.sym} 1660 0 0 0 {name=l19 sig_type=std_logic lab=ibias_p1}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {5 units, 50 uA output branch} 1790 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MTOPN L=0.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {6 units, 60 uA output branch} 1790 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MTOPN L=0.5 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 30 0 1 {name=l22 sig_type=std_logic lab=sourcen}
 C {lab_pin.sym} 2080 0 0 0 {name=l23 sig_type=std_logic lab=ibias_p1}
 C {lab_pin.sym} 2120 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {5 units, 50 uA output branch} 2210 40 0 0 0.2 0.2 {}
+T {6 units, 60 uA output branch} 2210 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MPCASP L=1 W=120 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l25 sig_type=std_logic lab=sourcep}
 C {lab_pin.sym} 20 250 0 1 {name=l26 sig_type=std_logic lab=outp}
@@ -83,36 +83,36 @@ C {lab_pin.sym} 1280 250 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 220 0 0 {name=l39 sig_type=std_logic lab=ibias_n1}
 C {lab_pin.sym} 1280 220 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {unit diode, 10 uA at 5 uA/um} 1370 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=MSINKP L=2 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=MSINKP L=2 W=56 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 190 0 1 {name=l41 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1700 250 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 220 0 0 {name=l43 sig_type=std_logic lab=ibias_n1}
 C {lab_pin.sym} 1700 220 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {fixed part of the sink, 6 units} 1790 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 220 0 0 {name=MSINKCP L=2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fixed part of the sink, 7 units} 1790 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 220 0 0 {name=MSINKCP L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 190 0 1 {name=l45 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 2120 250 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 220 0 0 {name=l47 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 2120 220 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {CMFB part of the sink, 4 units} 2210 260 0 0 0.2 0.2 {}
+T {CMFB part of the sink, 5 units, shorter to keep the control node light} 2210 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MNCASP L=1.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l49 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 470 0 1 {name=l50 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} -20 440 0 0 {name=l51 sig_type=std_logic lab=ibias_n2}
 C {lab_pin.sym} 20 440 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {NMOS cascode} 110 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=MSINKN L=2 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=MSINKN L=2 W=56 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 410 0 1 {name=l53 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 440 470 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 440 0 0 {name=l55 sig_type=std_logic lab=ibias_n1}
 C {lab_pin.sym} 440 440 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {fixed part of the sink, 6 units} 530 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MSINKCN L=2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fixed part of the sink, 7 units} 530 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MSINKCN L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 410 0 1 {name=l57 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 860 470 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 440 0 0 {name=l59 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 860 440 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {CMFB part of the sink, 4 units} 950 480 0 0 0.2 0.2 {}
+T {CMFB part of the sink, 5 units, shorter to keep the control node light} 950 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=MNCASN L=1.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 410 0 1 {name=l61 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1280 470 0 1 {name=l62 sig_type=std_logic lab=foldn}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 2120 470 0 1 {name=l70 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 2080 440 0 0 {name=l71 sig_type=std_logic lab=ibias_p1}
 C {lab_pin.sym} 2120 440 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {replica, one PMOS unit} 2210 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MREFN L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MREFN L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l73 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 20 690 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 660 0 0 {name=l75 sig_type=std_logic lab=cmref}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by xschem/draft/sch.tcl from xschem/draft/sampler.txt. Edit the list, not this file.} -600 -520 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -360 0 0 {name=p3 lab=inp}
@@ -56,7 +57,7 @@ C {lab_pin.sym} 2120 30 0 1 {name=l20 sig_type=std_logic lab=hold_inp}
 C {lab_pin.sym} 2080 0 0 0 {name=l21 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 2120 0 0 1 {name=l22 sig_type=std_logic lab=vdd}
 T {releases the hold at turn-off, no static current} 2210 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MJinp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MJinp L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l23 sig_type=std_logic lab=hold_inp}
 C {lab_pin.sym} 20 250 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 220 0 0 {name=l25 sig_type=std_logic lab=cas_inp}
@@ -80,18 +81,18 @@ C {lab_pin.sym} 1280 250 0 1 {name=l36 sig_type=std_logic lab=ctl_inp}
 C {lab_pin.sym} 1240 220 0 0 {name=l37 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 1280 220 0 1 {name=l38 sig_type=std_logic lab=vdd}
 T {holds MT off while off} 1370 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=MNinp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=MNinp L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 190 0 1 {name=l39 sig_type=std_logic lab=ctl_inp}
 C {lab_pin.sym} 1700 250 0 1 {name=l40 sig_type=std_logic lab=lower_inp}
 C {lab_pin.sym} 1660 220 0 0 {name=l41 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 1700 220 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {starts MT at turn-on} 1790 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 220 0 0 {name=MKinp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {starts MT at turn-on, long against leakage} 1790 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 220 0 0 {name=MKinp L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 190 0 1 {name=l43 sig_type=std_logic lab=ctl_inp}
 C {lab_pin.sym} 2120 250 0 1 {name=l44 sig_type=std_logic lab=lower_inp}
 C {lab_pin.sym} 2080 220 0 0 {name=l45 sig_type=std_logic lab=gate_inp}
 C {lab_pin.sym} 2120 220 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {keeps MT gate on the lower plate while on} 2210 260 0 0 0.2 0.2 {}
+T {keeps MT gate on the lower plate, long against leakage} 2210 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MDinp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l47 sig_type=std_logic lab=gate_inp}
 C {lab_pin.sym} 20 470 0 1 {name=l48 sig_type=std_logic lab=cas_inp}
@@ -138,7 +139,7 @@ C {lab_pin.sym} 440 690 0 1 {name=l74 sig_type=std_logic lab=hold_inn}
 C {lab_pin.sym} 400 660 0 0 {name=l75 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 440 660 0 1 {name=l76 sig_type=std_logic lab=vdd}
 T {releases the hold at turn-off, no static current} 530 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=MJinn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=MJinn L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 630 0 1 {name=l77 sig_type=std_logic lab=hold_inn}
 C {lab_pin.sym} 860 690 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 660 0 0 {name=l79 sig_type=std_logic lab=cas_inn}
@@ -162,18 +163,18 @@ C {lab_pin.sym} 2120 690 0 1 {name=l90 sig_type=std_logic lab=ctl_inn}
 C {lab_pin.sym} 2080 660 0 0 {name=l91 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 2120 660 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {holds MT off while off} 2210 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MNinn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MNinn L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l93 sig_type=std_logic lab=ctl_inn}
 C {lab_pin.sym} 20 910 0 1 {name=l94 sig_type=std_logic lab=lower_inn}
 C {lab_pin.sym} -20 880 0 0 {name=l95 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 20 880 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {starts MT at turn-on} 110 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 880 0 0 {name=MKinn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {starts MT at turn-on, long against leakage} 110 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 880 0 0 {name=MKinn L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 850 0 1 {name=l97 sig_type=std_logic lab=ctl_inn}
 C {lab_pin.sym} 440 910 0 1 {name=l98 sig_type=std_logic lab=lower_inn}
 C {lab_pin.sym} 400 880 0 0 {name=l99 sig_type=std_logic lab=gate_inn}
 C {lab_pin.sym} 440 880 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {keeps MT gate on the lower plate while on} 530 920 0 0 0.2 0.2 {}
+T {keeps MT gate on the lower plate, long against leakage} 530 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 880 0 0 {name=MDinn L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 850 0 1 {name=l101 sig_type=std_logic lab=gate_inn}
 C {lab_pin.sym} 860 910 0 1 {name=l102 sig_type=std_logic lab=cas_inn}
@@ -220,7 +221,7 @@ C {lab_pin.sym} 1280 1130 0 1 {name=l128 sig_type=std_logic lab=hold_fap}
 C {lab_pin.sym} 1240 1100 0 0 {name=l129 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 1280 1100 0 1 {name=l130 sig_type=std_logic lab=vdd}
 T {releases the hold at turn-off, no static current} 1370 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MJfap L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MJfap L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1070 0 1 {name=l131 sig_type=std_logic lab=hold_fap}
 C {lab_pin.sym} 1700 1130 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 1100 0 0 {name=l133 sig_type=std_logic lab=cas_fap}
@@ -244,18 +245,18 @@ C {lab_pin.sym} 440 1350 0 1 {name=l144 sig_type=std_logic lab=ctl_fap}
 C {lab_pin.sym} 400 1320 0 0 {name=l145 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 440 1320 0 1 {name=l146 sig_type=std_logic lab=vdd}
 T {holds MT off while off} 530 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1320 0 0 {name=MNfap L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1320 0 0 {name=MNfap L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1290 0 1 {name=l147 sig_type=std_logic lab=ctl_fap}
 C {lab_pin.sym} 860 1350 0 1 {name=l148 sig_type=std_logic lab=lower_fap}
 C {lab_pin.sym} 820 1320 0 0 {name=l149 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 860 1320 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {starts MT at turn-on} 950 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MKfap L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {starts MT at turn-on, long against leakage} 950 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MKfap L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1290 0 1 {name=l151 sig_type=std_logic lab=ctl_fap}
 C {lab_pin.sym} 1280 1350 0 1 {name=l152 sig_type=std_logic lab=lower_fap}
 C {lab_pin.sym} 1240 1320 0 0 {name=l153 sig_type=std_logic lab=gate_fap}
 C {lab_pin.sym} 1280 1320 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {keeps MT gate on the lower plate while on} 1370 1360 0 0 0.2 0.2 {}
+T {keeps MT gate on the lower plate, long against leakage} 1370 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1320 0 0 {name=MDfap L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1290 0 1 {name=l155 sig_type=std_logic lab=gate_fap}
 C {lab_pin.sym} 1700 1350 0 1 {name=l156 sig_type=std_logic lab=cas_fap}
@@ -302,7 +303,7 @@ C {lab_pin.sym} 2120 1570 0 1 {name=l182 sig_type=std_logic lab=hold_fan}
 C {lab_pin.sym} 2080 1540 0 0 {name=l183 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 2120 1540 0 1 {name=l184 sig_type=std_logic lab=vdd}
 T {releases the hold at turn-off, no static current} 2210 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MJfan L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MJfan L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l185 sig_type=std_logic lab=hold_fan}
 C {lab_pin.sym} 20 1790 0 1 {name=l186 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1760 0 0 {name=l187 sig_type=std_logic lab=cas_fan}
@@ -326,18 +327,18 @@ C {lab_pin.sym} 1280 1790 0 1 {name=l198 sig_type=std_logic lab=ctl_fan}
 C {lab_pin.sym} 1240 1760 0 0 {name=l199 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 1280 1760 0 1 {name=l200 sig_type=std_logic lab=vdd}
 T {holds MT off while off} 1370 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1760 0 0 {name=MNfan L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1760 0 0 {name=MNfan L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1730 0 1 {name=l201 sig_type=std_logic lab=ctl_fan}
 C {lab_pin.sym} 1700 1790 0 1 {name=l202 sig_type=std_logic lab=lower_fan}
 C {lab_pin.sym} 1660 1760 0 0 {name=l203 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 1700 1760 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {starts MT at turn-on} 1790 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1760 0 0 {name=MKfan L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {starts MT at turn-on, long against leakage} 1790 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1760 0 0 {name=MKfan L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1730 0 1 {name=l205 sig_type=std_logic lab=ctl_fan}
 C {lab_pin.sym} 2120 1790 0 1 {name=l206 sig_type=std_logic lab=lower_fan}
 C {lab_pin.sym} 2080 1760 0 0 {name=l207 sig_type=std_logic lab=gate_fan}
 C {lab_pin.sym} 2120 1760 0 1 {name=l208 sig_type=std_logic lab=vss}
-T {keeps MT gate on the lower plate while on} 2210 1800 0 0 0.2 0.2 {}
+T {keeps MT gate on the lower plate, long against leakage} 2210 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MDfan L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 1 {name=l209 sig_type=std_logic lab=gate_fan}
 C {lab_pin.sym} 20 2010 0 1 {name=l210 sig_type=std_logic lab=cas_fan}

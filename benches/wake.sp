@@ -1,0 +1,22 @@
+Dousamp wake-up from power-down at 10 MS/s
+.param range=0
+.include harness.spice
+
+vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 49.8n 100n)
+
+* released from power-down at 170 ns, precharge for three cycles, then run
+ven en_b_src 0 pwl(0 {vdd} 170n {vdd} 170.2n 0)
+vpre pre_b_src 0 pwl(0 0 470n 0 470.2n {vdd})
+
+* 0.3 V differential DC input
+vinp inp_src 0 1.05
+vinn inn_src 0 0.75
+
+.options method=gear maxord=2
+.tran 0.1n 3.32u 0 0.5n
+.control
+save v(clk) v(outp) v(outn) i(vdd)
+run
+write wake.raw v(clk) v(outp) v(outn) i(vdd)
+.endc
+.end
