@@ -59,20 +59,20 @@ proc cm_error {plot instant vcm} {
     return [expr {(($p + $n) / 2.0 - $vcm) * 1e3}]
 }
 
-# Mean of a current over a window, by the trapezoid rule.
+# Mean of a waveform over a window, by the trapezoid rule, with the window's ends interpolated.
 proc mean {times values start stop} {
-    set sum 0.0
-    set previous ""
+    lassign [sample::at $times $values [list $start $stop]] first last
+    set points [list $start $first]
     foreach t $times v $values {
-        if {$t < $start || $t > $stop} continue
-        if {$previous ne ""} {
-            set sum [expr {$sum + 0.5 * ($v + $last) * ($t - $previous)}]
+        if {$t > $start && $t < $stop} {
+            lappend points $t $v
         }
-        set previous $t
-        set last $v
     }
-    if {$previous eq ""} {
-        error "no points between $start and $stop"
+    lappend points $stop $last
+    set sum 0.0
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t1 eq ""} break
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
     }
     return [expr {$sum / ($stop - $start)}]
 }

@@ -9,6 +9,7 @@ foreach part {raw sample spectrum settle} {
     source [file join $root measure $part.tcl]
 }
 set cases [file join $root tests cases]
+source [file join $root tests helpers.tcl]
 
 # Make a record of a sine in bin, with extra tones given as {bin dBc ...}.
 proc tone {count bin amplitude {extras {}}} {
@@ -26,26 +27,6 @@ proc tone {count bin amplitude {extras {}}} {
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
-}
-
-# Write a binary raw file of the given columns.
-proc write_raw {path names columns} {
-    set header "Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: [llength $names]\nNo. Points: [llength [lindex $columns 0]]\nVariables:\n"
-    set index 0
-    foreach name $names {
-        append header "\t$index\t$name\tvoltage\n"
-        incr index
-    }
-    append header "Binary:\n"
-    set data ""
-    for {set point 0} {$point < [llength [lindex $columns 0]]} {incr point} {
-        foreach column $columns {
-            append data [binary format q [lindex $column $point]]
-        }
-    }
-    set channel [open $path wb]
-    puts -nonewline $channel $header$data
-    close $channel
 }
 
 # raw file reader

@@ -1,0 +1,105 @@
+# Held-output measurement tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
+set pi [expr {acos(-1)}]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# A held sine in bin 31 of 64 with an HD3 spur, after 8 settling cycles.
+proc sine_record {spur} {
+    global pi
+    set held {}
+    for {set k 0} {$k < 80} {incr k} {
+        set phase [expr {2 * $pi * 31 * ($k - 8) / 64.0}]
+        lappend held [expr {0.4 * sin($phase) + 0.4 * pow(10, $spur / 20.0) * sin(3 * $phase)}]
+    }
+    return $held
+}
+
+test held-sfdr {a held 0.4 V tone with a -70 dBc spur gives 70 dB} -body {
+    set path [bench_raw [file join [temporaryDirectory] sfdr.raw] 80 [sine_record -70]]
+    set figures [held sfdr $path --release 0 --skip 8 --count 64]
+    list [format %.2f [dict get $figures sfdr_db]] [format %.4f [dict get $figures tone_v]]
+} -result {70.00 0.4000}
+
+test held-power {a 1 mA supply current at 1.8 V is 1.8 mW} -body {
+    set path [bench_raw [file join [temporaryDirectory] power.raw] 80 [sine_record -70] {} -1e-3]
+    dict get [held sfdr $path --release 0 --skip 8 --count 64] power_mw
+} -result 1.80000
+
+test held-function-worst-early {the larger error wins when it comes first} -body {
+    set inputs [lrepeat 30 0.1]
+    set held [lrepeat 30 0.1]
+    lset held 10 0.097
+    lset held 20 0.102
+    set path [bench_raw [file join [temporaryDirectory] function.raw] 30 $held $inputs]
+    set figures [held function $path --release 0 --skip 8 --count 16]
+    list [dict get $figures error_mv] [dict get $figures signed_error_mv]
+} -result {3.0000 -3.0000}
+
+test held-function-worst-late {the larger error wins when it comes last} -body {
+    set inputs [lrepeat 30 0.1]
+    set held [lrepeat 30 0.1]
+    lset held 10 0.098
+    lset held 20 0.103
+    set path [bench_raw [file join [temporaryDirectory] function.raw] 30 $held $inputs]
+    set figures [held function $path --release 0 --skip 8 --count 16]
+    list [dict get $figures error_mv] [dict get $figures signed_error_mv]
+} -result {3.0000 3.0000}
+
+test held-wake {a held value settling by 5 percent a cycle meets 1 mV at a known sample} -body {
+    set held {}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend held [expr {0.3 + 0.05 * pow(0.5, $k)}]
+    }
+    set path [bench_raw [file join [temporaryDirectory] wake.raw] 40 $held]
+    # 0.05 x 0.5^k is under 1 mV from k = 6, read 1 ns before the rise that crosses at 109.5 + 100 k ns
+    dict get [held wake $path --release 0 --final 3.909e-6] time_ns
+} -result 708.50
+
+test held-settle {an exponential step read early and late gives its residual} -body {
+    set time {}
+    set outp {}
+    set outn {}
+    for {set step 0} {$step <= 2000} {incr step} {
+        set t [expr {$step * 1e-9}]
+        set value [expr {$t < 100e-9 ? 0.0 : 0.8 * (1 - exp(-($t - 100e-9) / 20e-9))}]
+        lappend time $t
+        lappend outp [expr {0.9 + $value / 2}]
+        lappend outn [expr {0.9 - $value / 2}]
+    }
+    set path [file join [temporaryDirectory] settle.raw]
+    write_raw $path {time v(clk) v(outp) v(outn)} [list $time [lrepeat 2001 0.0] $outp $outn]
+    set figures [held settle $path --read 200e-9 --final 1900e-9]
+    list [near [dict get $figures error_mv] [expr {0.8 * exp(-5.0) * 1e3}] 0.01] [expr {[dict get $figures signed_error_mv] < 0}]
+} -result {1 1}
+
+test held-missing-vector {a record without the outputs fails} -body {
+    set path [file join [temporaryDirectory] bare.raw]
+    set time {}
+    set clock {}
+    for {set step 0} {$step < 8000} {incr step} {
+        lappend time [expr {$step * 1e-9}]
+        lappend clock [expr {$step % 100 < 50 ? 1.8 : 0.0}]
+    }
+    write_raw $path {time v(clk)} [list $time $clock]
+    held sfdr $path
+} -returnCodes error -match glob -result {*no vector v(outp)*}
+
+test held-truncated {a truncated raw file fails} -body {
+    held sfdr [file join $root tests cases truncated.raw]
+} -returnCodes error -match glob -result {*truncated*}
+
+test held-short-record {a record with too few samples fails} -body {
+    set path [bench_raw [file join [temporaryDirectory] short.raw] 20 [sine_record -70]]
+    held sfdr $path --release 0 --skip 8 --count 64
+} -returnCodes error -match glob -result {*clock rises after the release*}
+
+cleanupTests
