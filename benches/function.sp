@@ -3,8 +3,8 @@ Dousamp function at 10 MS/s, slow sine over 16 samples
 .include harness.spice
 
 vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 49.8n 100n)
-ven en_b_src 0 pwl(0 {vdd} 170n {vdd} 170.2n 0)
-vpre pre_b_src 0 pwl(0 0 470n 0 470.2n {vdd})
+ven en_b_src 0 pwl(0 {vdd} 112n {vdd} 112.2n 0)
+vpre pre_b_src 0 pwl(0 0 412n 0 412.2n {vdd})
 
 * +-0.4 V differential at fs/16, one period over the 16 samples read
 vinp inp_src 0 sin(0.9 0.2 625k 0 0 0)

@@ -1,4 +1,5 @@
 * Whole-circuit harness
+.include ../spice/dousamp.spice
 
 * supply, reference current and common mode; the supply can ramp from vstart over tramp
 .param vstart=1 tramp=1n

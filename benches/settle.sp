@@ -11,9 +11,9 @@ vclk clk_src 0 pwl(0 0 10n 0 10.2n {vdd} 210n {vdd} 210.2n 0 410n 0 410.2n {vdd}
 + 4210.2n 0 4410n 0 4410.2n {vdd} 4610n {vdd} 4610.2n 0 4810n 0 4810.2n {vdd} 5010n {vdd} 5010.2n 0 
 + 7010n 0 7010.2n {vdd} 7210n {vdd} 7210.2n 0)
 
-* power-down until 370 ns, precharge until 1570 ns, then run
-ven en_b_src 0 pwl(0 {vdd} 370n {vdd} 370.2n 0)
-vpre pre_b_src 0 pwl(0 0 1570n 0 1570.2n {vdd})
+* power-down until 412 ns, precharge until 1612 ns, then run; both change just after a rising clock edge
+ven en_b_src 0 pwl(0 {vdd} 412n {vdd} 412.2n 0)
+vpre pre_b_src 0 pwl(0 0 1612n 0 1612.2n {vdd})
 
 * -0.4 V differential, stepping to +0.4 V in the track that starts at 4810 ns
 vinp inp_src 0 pwl(0 0.7 4850n 0.7 4851n 1.1)

@@ -6,9 +6,9 @@ Dousamp start-up from a supply ramp at 10 MS/s
 * the supply ramps from 0 over 1 us; the clock and the controls follow it
 vclk clk_raw 0 pulse(0 1 10n 0.2n 0.2n 49.8n 100n)
 bclk clk_src 0 v = v(clk_raw)*v(vdd)
-ven en_raw 0 pwl(0 1 1070n 1 1070.2n 0)
+ven en_raw 0 pwl(0 1 1012n 1 1012.2n 0)
 ben en_b_src 0 v = v(en_raw)*v(vdd)
-vpre pre_raw 0 pwl(0 0 1370n 0 1370.2n 1)
+vpre pre_raw 0 pwl(0 0 1312n 0 1312.2n 1)
 bpre pre_b_src 0 v = v(pre_raw)*v(vdd)
 
 vinp inp_src 0 1.05

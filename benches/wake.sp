@@ -4,9 +4,9 @@ Dousamp wake-up from power-down at 10 MS/s
 
 vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 49.8n 100n)
 
-* released from power-down at 170 ns, precharge for three cycles, then run
-ven en_b_src 0 pwl(0 {vdd} 170n {vdd} 170.2n 0)
-vpre pre_b_src 0 pwl(0 0 470n 0 470.2n {vdd})
+* released from power-down at 112 ns, just after a rising clock edge; precharge for three cycles, then run
+ven en_b_src 0 pwl(0 {vdd} 112n {vdd} 112.2n 0)
+vpre pre_b_src 0 pwl(0 0 412n 0 412.2n {vdd})
 
 * 0.3 V differential DC input
 vinp inp_src 0 1.05

@@ -114,10 +114,11 @@ if {[catch {
             set pairs {}
             foreach fall $falls {
                 if {$fall <= ${--release}} continue
-                set next [lsearch -inline -real -sorted -bisect $edges $fall]
-                set index [lsearch -exact -real $edges $next]
-                if {$index + 1 < [llength $edges]} {
-                    lappend pairs $fall [expr {[lindex $edges [expr {$index + 1}]] - ${--before}}]
+                foreach edge $edges {
+                    if {$edge > $fall} {
+                        lappend pairs $fall [expr {$edge - ${--before}}]
+                        break
+                    }
                 }
             }
             need $pairs [expr {2 * (${--skip} + ${--count})}] "samples"
