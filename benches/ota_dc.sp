@@ -3,18 +3,18 @@
 .param ibias={10u/(1+3*range)}
 .param vcmi=0.35
 
-* supply and references
+* drive the supply and references
 vdd vdd 0 {vdd}
 vvcm vcm 0 0.9
 vtarget target 0 0
 
-* bias currents, sunk from the p diodes and sourced into the n diodes
+* sink the p bias currents, source the n ones
 ip1 ibias_p1 0 {ibias}
 ip2 ibias_p2 0 {ibias}
 in1 0 ibias_n1 {ibias}
 in2 0 ibias_n2 {ibias}
 
-* static hold phase
+* hold the hold-phase levels
 venable enable 0 {vdd}
 vphi1b phi1b 0 0.9
 vphi2b phi2b 0 {0.9+0.9*vdd}
@@ -41,7 +41,7 @@ rcm servo_cm cm_held 1e9
 ccm cm_held 0 1
 vcmfb cm_held xdut.cmfb 0
 
-* device under test, hold-phase loads
+* load the ota as in hold
 xdut vdd 0 inp inn outp outn outp outn vcm ibias_p1 ibias_p2 ibias_n1 ibias_n2
 + enable phi1b phi2b phi1c phi2c ota
 cloadp outp 0 0.5p
@@ -50,6 +50,7 @@ cloadn outn 0 0.5p
 .control
 set noaskquit
 set gain_min = 1e9
+* sweep the held differential level
 foreach level -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4
   alter vtarget dc = $level
   op
@@ -66,7 +67,7 @@ foreach level -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4
 end
 echo "gain_min_db = $gain_min"
 
-* idle current of the OTA, read from a short transient at zero differential
+* read the supply current from a short transient
 alter vtarget dc = 0
 tran 1n 200n
 meas tran idd_avg avg i(vdd) from=100n to=200n

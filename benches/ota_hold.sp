@@ -7,19 +7,19 @@
 .param boost={0.9+0.9*vdd}
 .param cycles=10
 
-* supply and references
+* drive the supply and references
 vdd vdd 0 {vdd}
 vvcm vcm 0 0.9
 vvcmi vcmi 0 {vcmi}
 
-* bias currents, sunk from the p diodes and sourced into the n diodes
+* sink the p bias currents, source the n ones
 ip1 ibias_p1 0 {ibias}
 ip2 ibias_p2 0 {ibias}
 in1 0 ibias_n1 {ibias}
 in2 0 ibias_n2 {ibias}
 venable enable 0 {vdd}
 
-* ota phases through 50 ohm, track first
+* clock the ota phases through 50 ohm, track first
 vphi1b phi1b_src 0 pulse({boost} 0.9 {half-1.5n} 0.2n 0.2n {half+1.3n} {period})
 vphi2b phi2b_src 0 pulse(0.9 {boost} {half} 0.2n 0.2n {half-1.7n} {period})
 vphi1c phi1c_src 0 pulse({vdd} 0 {half-1.5n} 0.2n 0.2n {half+1.3n} {period})
@@ -29,7 +29,7 @@ rphi2b phi2b_src phi2b 50
 rphi1c phi1c_src phi1c 50
 rphi2c phi2c_src phi2c 50
 
-* sampler stand-in: track, early bottom-plate and hold controls
+* control the sampler stand-in switches
 vtrack track 0 pulse(1 0 {half-1.5n} 0.2n 0.2n {half+1.3n} {period})
 vearly early 0 pulse(1 0 {half-2n} 0.2n 0.2n {half+1.8n} {period})
 vhold hold 0 pulse(0 1 {half} 0.2n 0.2n {half-1.7n} {period})
@@ -45,28 +45,28 @@ vinn sourcen 0 pwl(0 1.1 {tstep} 1.1 {tstep+1n} 0.7)
 rsourcep sourcep drivep 100
 rsourcen sourcen driven 100
 
-* p half: capacitor between plate_p and sump, sump to the ota inn pin
+* build the p half, sump to the ota inn pin
 sinputp drivep platep track 0 input_switch
 sbottomp sump vcmi early 0 plate_switch
 sflipp platep outp hold 0 flip_switch
 cflipp platep sump 1p
 cparp sump 0 30f
 
-* n half
+* build the n half
 sinputn driven platen track 0 input_switch
 sbottomn sumn vcmi early 0 plate_switch
 sflipn platen outn hold 0 flip_switch
 cflipn platen sumn 1p
 cparn sumn 0 30f
 
-* device under test, sense ports joined to the outputs
+* load the ota, sense ports on the outputs
 xdut vdd 0 sumn sump outp outn outp outn vcm ibias_p1 ibias_p2 ibias_n1 ibias_n2
 + enable phi1b phi2b phi1c phi2c ota
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
-* Start the CMFB control node about 50 mV below its balanced level, so the run
-* shows the common-mode loop pulling the outputs back to vcm.
+* Start the CMFB control node at 0.65 V, below its balanced level at every
+* corner, so the run shows the common-mode loop pulling the outputs to vcm.
 .ic v(xdut.cmfb)=0.65
 
 .options method=gear
@@ -78,18 +78,18 @@ save outp outn xdut.cmfb vdd#branch
 let tend = cycles*period
 tran 20p $&tend
 
-* common mode at the end of every hold
+* report the common mode at the end of every hold
 let k = 0
 while k < cycles
   let t_end = (k + 1)*period - 1.6n
-  meas tran cm_k find v(outp) at=$&t_end
-  meas tran cmn_k find v(outn) at=$&t_end
-  let cm_mv = ((cm_k + cmn_k)/2 - 0.9)*1000
+  meas tran outp_k find v(outp) at=$&t_end
+  meas tran outn_k find v(outn) at=$&t_end
+  let cm_mv = ((outp_k + outn_k)/2 - 0.9)*1000
   echo "hold $&k: output common mode error $&cm_mv mV"
   let k = k + 1
 end
 
-* last hold window
+* measure the last hold
 let t_start = (cycles - 0.5)*period + 0.2n
 let t_stop = cycles*period - 1.6n
 meas tran vp_end find v(outp) at=$&t_stop
@@ -113,8 +113,11 @@ let tau_ns = (t01 - t1)/ln(10)*1e9
 echo "tau_ns = $&tau_ns"
 let settle1_ns = (t1 - t_start)*1e9
 echo "settle1_ns = $&settle1_ns"
+let overshoot_mv = (vecmax(win*vod) - vod_end)*1000
+echo "overshoot_mv = $&overshoot_mv"
 
-* slew, the steepest edge of either output after the flip-around charge sharing
+* Take slew as the steepest edge of the slower output, skipping the first
+* 1 ns of hold where the flip-around charge sharing steps the outputs.
 let slope_p = abs(deriv(v(outp)))
 let slope_n = abs(deriv(v(outn)))
 let swin = (time gt t_start + 1n)*(time lt t_stop)
@@ -126,7 +129,7 @@ if slew_n < slew_p
 end
 echo "slew_vus = $&slew_vus"
 
-* supply current over the last cycle
+* average the supply current over the last hold
 meas tran idd_avg avg i(vdd) from=$&t_start to=$&t_stop
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
