@@ -12,6 +12,7 @@ all: netlists
 
 # The schematics are drawn from their device lists; check that they are current.
 schematics:
+	@mkdir -p build/draft
 	@for leaf in $(LEAVES); do \
 	  tclsh xschem/draft/sch.tcl xschem/draft/$$leaf.txt build/draft/$$leaf.sch || exit 1; \
 	  cmp -s build/draft/$$leaf.sch xschem/$$leaf.sch || { echo "xschem/$$leaf.sch is not drawn from xschem/draft/$$leaf.txt"; exit 1; }; \
