@@ -24,8 +24,9 @@ cphi2 phi2 0 60f
 cphi1_n phi1_n 0 40f
 cphi2_n phi2_n 0 40f
 cphi1e phi1e 0 30f
-cphi1b phi1b 0 60f
-cphi2b phi2b 0 40f
+* boosted phases: 15 fF of wire plus the OTA switch gates
+cphi1b phi1b 0 20f
+cphi2b phi2b 0 17f
 cphi1c phi1c 0 15f
 cphi2c phi2c 0 15f
 

@@ -35,6 +35,8 @@ end
 * 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti), so T = (Tv*Ti - 1)/(Tv + Ti + 2),
 * positive at low frequency for negative feedback. The modes use
 * antiphase (differential) or in-phase (common mode) injection on both sides.
+* The formula matches the return ratio of a two-pole loop with finite driver
+* and load impedances to 1e-10.
 alter @vxp[acmag]=1
 alter @vxn[acmag]=1
 alter @vxn[acphase]=180

@@ -96,13 +96,13 @@ C {lab_pin.sym} 2120 250 0 1 {name=l46 sig_type=std_logic lab=ncascode}
 C {lab_pin.sym} 2080 220 0 0 {name=l47 sig_type=std_logic lab=ibias_p2}
 C {lab_pin.sym} 2120 220 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {unit source from ibias_p2 for the NMOS cascode bias} 2210 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MNBIAS L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MNBIAS L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l49 sig_type=std_logic lab=ibias_n1}
 C {lab_pin.sym} 20 470 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 440 0 0 {name=l51 sig_type=std_logic lab=ibias_n1}
 C {lab_pin.sym} 20 440 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {unit diode, 10 uA; L=2 for the sink output resistance} 110 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=MSINKP L=2 W=56 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {unit diode, 10 uA; L=4 lifts Vov to cut the sink noise} 110 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=MSINKP L=4 W=56 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 410 0 1 {name=l53 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 440 470 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 440 0 0 {name=l55 sig_type=std_logic lab=ibias_n1}
@@ -113,14 +113,14 @@ C {lab_pin.sym} 860 410 0 1 {name=l57 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 860 470 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 440 0 0 {name=l59 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 860 440 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {5 units on the CMFB node; same W/L as the fixed unit, shorter to keep the control node light} 950 480 0 0 0.2 0.2 {}
+T {5 units on the CMFB node; short to keep the control node light, so the switched-capacitor loop settles in a few cycles} 950 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=MNCASP L=1.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 410 0 1 {name=l61 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1280 470 0 1 {name=l62 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1240 440 0 0 {name=l63 sig_type=std_logic lab=ncascode}
 C {lab_pin.sym} 1280 440 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {NMOS cascode, long for output resistance} 1370 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=MSINKN L=2 W=56 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=MSINKN L=4 W=56 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 410 0 1 {name=l65 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 1700 470 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 440 0 0 {name=l67 sig_type=std_logic lab=ibias_n1}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 2120 410 0 1 {name=l69 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 2120 470 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 440 0 0 {name=l71 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 2120 440 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {5 units on the CMFB node; same W/L as the fixed unit, shorter to keep the control node light} 2210 480 0 0 0.2 0.2 {}
+T {5 units on the CMFB node; short to keep the control node light, so the switched-capacitor loop settles in a few cycles} 2210 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNCASN L=1.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l73 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 690 0 1 {name=l74 sig_type=std_logic lab=foldn}
@@ -144,12 +144,12 @@ C {lab_pin.sym} 440 690 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 660 0 0 {name=l79 sig_type=std_logic lab=ibias_n2}
 C {lab_pin.sym} 440 660 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {unit diode} 530 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=MNCBIAS L=2.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=MNCBIAS L=3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 630 0 1 {name=l81 sig_type=std_logic lab=ncascode}
 C {lab_pin.sym} 860 690 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 660 0 0 {name=l83 sig_type=std_logic lab=ncascode}
 C {lab_pin.sym} 860 660 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {narrow long diode, puts the folding nodes near 0.37 V} 950 700 0 0 0.2 0.2 {}
+T {narrow long diode, puts the folding nodes near 0.4 V, room for the higher sink Vov} 950 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 660 0 0 {name=MREFP L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 630 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 690 0 1 {name=l86 sig_type=std_logic lab=cmref}
@@ -235,135 +235,174 @@ C {lab_pin.sym} 20 1350 0 1 {name=l134 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} -20 1320 0 0 {name=l135 sig_type=std_logic lab=phi2c}
 C {lab_pin.sym} 20 1320 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {plain phase, low Vt} 110 1360 0 0 0.2 0.2 {}
-T {Output reset and ties to vcm in track} -400 800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=MRESET L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1290 0 1 {name=l137 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 440 1350 0 1 {name=l138 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 400 1320 0 0 {name=l139 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 440 1320 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {boosted reset, 2 kohm at 1.1 V and ss_cold} 530 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1320 0 0 {name=MTIEP L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1290 0 1 {name=l141 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 860 1350 0 1 {name=l142 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 820 1320 0 0 {name=l143 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 860 1320 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {boosted tie, 5 kohm at 1.1 V and ss_cold} 950 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MTIEN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1290 0 1 {name=l145 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1280 1350 0 1 {name=l146 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1240 1320 0 0 {name=l147 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 1280 1320 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {boosted tie, 5 kohm at 1.1 V and ss_cold} 1370 1360 0 0 0.2 0.2 {}
-T {Power-down, output pull-downs delayed until the boosted phases have dropped} -400 920 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1320 0 0 {name=MPDINVP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1290 0 1 {name=l149 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 1350 0 1 {name=l150 sig_type=std_logic lab=powerdown}
-C {lab_pin.sym} 1660 1320 0 0 {name=l151 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1700 1320 0 1 {name=l152 sig_type=std_logic lab=vdd}
-T {enable inverter} 1790 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1320 0 0 {name=MPDINVN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1290 0 1 {name=l153 sig_type=std_logic lab=powerdown}
-C {lab_pin.sym} 2120 1350 0 1 {name=l154 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 1320 0 0 {name=l155 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 2120 1320 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {enable inverter} 2210 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MDLYP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1510 0 1 {name=l157 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1570 0 1 {name=l158 sig_type=std_logic lab=delayed}
-C {lab_pin.sym} -20 1540 0 0 {name=l159 sig_type=std_logic lab=powerdown}
-C {lab_pin.sym} 20 1540 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {fast rise on wake-up} 110 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1540 0 0 {name=MDLYN L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1510 0 1 {name=l161 sig_type=std_logic lab=delayed}
-C {lab_pin.sym} 440 1570 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 1540 0 0 {name=l163 sig_type=std_logic lab=powerdown}
-C {lab_pin.sym} 440 1540 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {long device, its slow fall delays the output pull-downs by 11 to 19 ns} 530 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1540 0 0 {name=CDLY model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 1510 0 1 {name=l165 sig_type=std_logic lab=delayed}
-C {lab_pin.sym} 840 1570 0 1 {name=l166 sig_type=std_logic lab=vss}
-T {delay capacitor} 950 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1540 0 0 {name=MLATEP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1510 0 1 {name=l167 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1570 0 1 {name=l168 sig_type=std_logic lab=pulldown}
-C {lab_pin.sym} 1240 1540 0 0 {name=l169 sig_type=std_logic lab=delayed}
-C {lab_pin.sym} 1280 1540 0 1 {name=l170 sig_type=std_logic lab=vdd}
-T {delayed power-down level} 1370 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1540 0 0 {name=MLATEN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1510 0 1 {name=l171 sig_type=std_logic lab=pulldown}
-C {lab_pin.sym} 1700 1570 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 1540 0 0 {name=l173 sig_type=std_logic lab=delayed}
-C {lab_pin.sym} 1700 1540 0 1 {name=l174 sig_type=std_logic lab=vss}
-T {delayed power-down level} 1790 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1540 0 0 {name=MPDOUTP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1510 0 1 {name=l175 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2120 1570 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 1540 0 0 {name=l177 sig_type=std_logic lab=pulldown}
-C {lab_pin.sym} 2120 1540 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {output pull-down} 2210 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MPDOUTN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 1 {name=l179 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 20 1790 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 1760 0 0 {name=l181 sig_type=std_logic lab=pulldown}
-C {lab_pin.sym} 20 1760 0 1 {name=l182 sig_type=std_logic lab=vss}
-T {output pull-down} 110 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1760 0 0 {name=MPDCMFB L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1730 0 1 {name=l183 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 440 1790 0 1 {name=l184 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 1760 0 0 {name=l185 sig_type=std_logic lab=powerdown}
-C {lab_pin.sym} 440 1760 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {control node pull-down} 530 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1760 0 0 {name=MPDREF L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1730 0 1 {name=l187 sig_type=std_logic lab=cmref}
-C {lab_pin.sym} 860 1790 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 1760 0 0 {name=l189 sig_type=std_logic lab=powerdown}
-C {lab_pin.sym} 860 1760 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {replica pull-down} 950 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1760 0 0 {name=MPDN1 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1730 0 1 {name=l191 sig_type=std_logic lab=ibias_n1}
-C {lab_pin.sym} 1280 1790 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1240 1760 0 0 {name=l193 sig_type=std_logic lab=powerdown}
-C {lab_pin.sym} 1280 1760 0 1 {name=l194 sig_type=std_logic lab=vss}
-T {diode off} 1370 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1760 0 0 {name=MPDN2 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1730 0 1 {name=l195 sig_type=std_logic lab=ibias_n2}
-C {lab_pin.sym} 1700 1790 0 1 {name=l196 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1660 1760 0 0 {name=l197 sig_type=std_logic lab=powerdown}
-C {lab_pin.sym} 1700 1760 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {diode off} 1790 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1760 0 0 {name=MPDNCAS L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1730 0 1 {name=l199 sig_type=std_logic lab=ncascode}
-C {lab_pin.sym} 2120 1790 0 1 {name=l200 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 1760 0 0 {name=l201 sig_type=std_logic lab=powerdown}
-C {lab_pin.sym} 2120 1760 0 1 {name=l202 sig_type=std_logic lab=vss}
-T {cascode off} 2210 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MPDPCAS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 1 {name=l203 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2010 0 1 {name=l204 sig_type=std_logic lab=pcascode}
-C {lab_pin.sym} -20 1980 0 0 {name=l205 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 20 1980 0 1 {name=l206 sig_type=std_logic lab=vdd}
-T {cascode off} 110 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1980 0 0 {name=MPDSOURCEP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1950 0 1 {name=l207 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 2010 0 1 {name=l208 sig_type=std_logic lab=sourcep}
-C {lab_pin.sym} 400 1980 0 0 {name=l209 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 440 1980 0 1 {name=l210 sig_type=std_logic lab=vdd}
-T {holds the cascode source at vdd, else the rising cascode gate lifts it above the n-well} 530 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1980 0 0 {name=MPDSOURCEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1950 0 1 {name=l211 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 2010 0 1 {name=l212 sig_type=std_logic lab=sourcen}
-C {lab_pin.sym} 820 1980 0 0 {name=l213 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 860 1980 0 1 {name=l214 sig_type=std_logic lab=vdd}
-T {same for the n side} 950 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1980 0 0 {name=MPDP1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1950 0 1 {name=l215 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 2010 0 1 {name=l216 sig_type=std_logic lab=ibias_p1}
-C {lab_pin.sym} 1240 1980 0 0 {name=l217 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1280 1980 0 1 {name=l218 sig_type=std_logic lab=vdd}
-T {diode off} 1370 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1980 0 0 {name=MPDP2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1950 0 1 {name=l219 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 2010 0 1 {name=l220 sig_type=std_logic lab=ibias_p2}
-C {lab_pin.sym} 1660 1980 0 0 {name=l221 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1700 1980 0 1 {name=l222 sig_type=std_logic lab=vdd}
-T {diode off} 1790 2020 0 0 0.2 0.2 {}
+T {Differential output capacitor, 1.125 pF, sets the noise bandwidth in hold} -400 800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1320 0 0 {name=COUT1 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 1290 0 1 {name=l137 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 420 1350 0 1 {name=l138 sig_type=std_logic lab=outn}
+T {125 fF unit; more than doubles the differential load, so the output noise power falls by about 3} 530 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1320 0 0 {name=COUT2 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 1290 0 1 {name=l139 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 840 1350 0 1 {name=l140 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1320 0 0 {name=COUT3 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1290 0 1 {name=l141 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1260 1350 0 1 {name=l142 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1320 0 0 {name=COUT4 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 1290 0 1 {name=l143 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1680 1350 0 1 {name=l144 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1320 0 0 {name=COUT5 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1290 0 1 {name=l145 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2100 1350 0 1 {name=l146 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1540 0 0 {name=COUT6 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1510 0 1 {name=l147 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 0 1570 0 1 {name=l148 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1540 0 0 {name=COUT7 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 1510 0 1 {name=l149 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 420 1570 0 1 {name=l150 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1540 0 0 {name=COUT8 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 1510 0 1 {name=l151 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 840 1570 0 1 {name=l152 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1540 0 0 {name=COUT9 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1510 0 1 {name=l153 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1260 1570 0 1 {name=l154 sig_type=std_logic lab=outn}
+T {Output reset and ties to vcm in track} -400 860 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1540 0 0 {name=MRESET L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1510 0 1 {name=l155 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1700 1570 0 1 {name=l156 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1660 1540 0 0 {name=l157 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 1700 1540 0 1 {name=l158 sig_type=std_logic lab=vss}
+T {boosted reset, 2 kohm at 1.1 V and ss_cold} 1790 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1540 0 0 {name=MTIEP L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1510 0 1 {name=l159 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2120 1570 0 1 {name=l160 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2080 1540 0 0 {name=l161 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 2120 1540 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {boosted tie, 5 kohm at 1.1 V and ss_cold} 2210 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MTIEN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l163 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 20 1790 0 1 {name=l164 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -20 1760 0 0 {name=l165 sig_type=std_logic lab=phi1b}
+C {lab_pin.sym} 20 1760 0 1 {name=l166 sig_type=std_logic lab=vss}
+T {boosted tie, 5 kohm at 1.1 V and ss_cold} 110 1800 0 0 0.2 0.2 {}
+T {Power-down, output pull-downs delayed until the boosted phases have dropped} -400 980 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=MPDINVP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1730 0 1 {name=l167 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 1790 0 1 {name=l168 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 400 1760 0 0 {name=l169 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 440 1760 0 1 {name=l170 sig_type=std_logic lab=vdd}
+T {enable inverter} 530 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1760 0 0 {name=MPDINVN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1730 0 1 {name=l171 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 860 1790 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1760 0 0 {name=l173 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 860 1760 0 1 {name=l174 sig_type=std_logic lab=vss}
+T {enable inverter} 950 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1760 0 0 {name=CPDN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1730 0 1 {name=l175 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 1260 1790 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {load, so the fast enable edge cannot kick powerdown past the rails} 1370 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1760 0 0 {name=MDLYP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1730 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 1790 0 1 {name=l178 sig_type=std_logic lab=delayed}
+C {lab_pin.sym} 1660 1760 0 0 {name=l179 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 1700 1760 0 1 {name=l180 sig_type=std_logic lab=vdd}
+T {fast rise on wake-up} 1790 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1760 0 0 {name=MDLYN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1730 0 1 {name=l181 sig_type=std_logic lab=delayed}
+C {lab_pin.sym} 2120 1790 0 1 {name=l182 sig_type=std_logic lab=dlys}
+C {lab_pin.sym} 2080 1760 0 0 {name=l183 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 2120 1760 0 1 {name=l184 sig_type=std_logic lab=vss}
+T {small switch; the long device below sets the delay, so the wake-up edge couples little charge into delayed} 2210 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MDLYS L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1950 0 1 {name=l185 sig_type=std_logic lab=dlys}
+C {lab_pin.sym} 20 2010 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1980 0 0 {name=l187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1980 0 1 {name=l188 sig_type=std_logic lab=vss}
+T {long device, gate fixed at vdd; its weak current delays the output pull-downs by 11 to 19 ns} 110 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1980 0 0 {name=CDLY model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 1950 0 1 {name=l189 sig_type=std_logic lab=delayed}
+C {lab_pin.sym} 420 2010 0 1 {name=l190 sig_type=std_logic lab=vss}
+T {delay capacitor} 530 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1980 0 0 {name=MLATEP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1950 0 1 {name=l191 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 2010 0 1 {name=l192 sig_type=std_logic lab=pulldown}
+C {lab_pin.sym} 820 1980 0 0 {name=l193 sig_type=std_logic lab=delayed}
+C {lab_pin.sym} 860 1980 0 1 {name=l194 sig_type=std_logic lab=vdd}
+T {delayed power-down level} 950 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1980 0 0 {name=MLATEN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1950 0 1 {name=l195 sig_type=std_logic lab=pulldown}
+C {lab_pin.sym} 1280 2010 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 1980 0 0 {name=l197 sig_type=std_logic lab=delayed}
+C {lab_pin.sym} 1280 1980 0 1 {name=l198 sig_type=std_logic lab=vss}
+T {delayed power-down level} 1370 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1980 0 0 {name=MPDOUTP L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1950 0 1 {name=l199 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1700 2010 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 1980 0 0 {name=l201 sig_type=std_logic lab=pulldown}
+C {lab_pin.sym} 1700 1980 0 1 {name=l202 sig_type=std_logic lab=vss}
+T {output pull-down, weak so the outputs fall over some 20 ns and the sense capacitors cannot kick cmfb below vss} 1790 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1980 0 0 {name=MPDOUTN L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1950 0 1 {name=l203 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2120 2010 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 1980 0 0 {name=l205 sig_type=std_logic lab=pulldown}
+C {lab_pin.sym} 2120 1980 0 1 {name=l206 sig_type=std_logic lab=vss}
+T {output pull-down, weak as MPDOUTP} 2210 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MPDCMFB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l207 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 20 2230 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 2200 0 0 {name=l209 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 20 2200 0 1 {name=l210 sig_type=std_logic lab=vss}
+T {control node pull-down, strong against the sense-capacitor kick} 110 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2200 0 0 {name=MPDREF L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2170 0 1 {name=l211 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 440 2230 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 2200 0 0 {name=l213 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 440 2200 0 1 {name=l214 sig_type=std_logic lab=vss}
+T {replica pull-down} 530 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2200 0 0 {name=MPDN1 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2170 0 1 {name=l215 sig_type=std_logic lab=ibias_n1}
+C {lab_pin.sym} 860 2230 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 2200 0 0 {name=l217 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 860 2200 0 1 {name=l218 sig_type=std_logic lab=vss}
+T {diode off} 950 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2200 0 0 {name=MPDN2 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2170 0 1 {name=l219 sig_type=std_logic lab=ibias_n2}
+C {lab_pin.sym} 1280 2230 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 2200 0 0 {name=l221 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 1280 2200 0 1 {name=l222 sig_type=std_logic lab=vss}
+T {diode off} 1370 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2200 0 0 {name=MPDNCAS L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2170 0 1 {name=l223 sig_type=std_logic lab=ncascode}
+C {lab_pin.sym} 1700 2230 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 2200 0 0 {name=l225 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 1700 2200 0 1 {name=l226 sig_type=std_logic lab=vss}
+T {cascode off} 1790 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2200 0 0 {name=MPDPCAS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2170 0 1 {name=l227 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 2230 0 1 {name=l228 sig_type=std_logic lab=pcascode}
+C {lab_pin.sym} 2080 2200 0 0 {name=l229 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 2120 2200 0 1 {name=l230 sig_type=std_logic lab=vdd}
+T {cascode off} 2210 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2420 0 0 {name=MPDSOURCEP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2390 0 1 {name=l231 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2450 0 1 {name=l232 sig_type=std_logic lab=sourcep}
+C {lab_pin.sym} -20 2420 0 0 {name=l233 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 20 2420 0 1 {name=l234 sig_type=std_logic lab=vdd}
+T {holds the cascode source at vdd, else the rising cascode gate lifts it above the n-well} 110 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2420 0 0 {name=MPDSOURCEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2390 0 1 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 2450 0 1 {name=l236 sig_type=std_logic lab=sourcen}
+C {lab_pin.sym} 400 2420 0 0 {name=l237 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 440 2420 0 1 {name=l238 sig_type=std_logic lab=vdd}
+T {same for the n side} 530 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2420 0 0 {name=MPDP1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2390 0 1 {name=l239 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 2450 0 1 {name=l240 sig_type=std_logic lab=ibias_p1}
+C {lab_pin.sym} 820 2420 0 0 {name=l241 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 860 2420 0 1 {name=l242 sig_type=std_logic lab=vdd}
+T {diode off} 950 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2420 0 0 {name=MPDP2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2390 0 1 {name=l243 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 2450 0 1 {name=l244 sig_type=std_logic lab=ibias_p2}
+C {lab_pin.sym} 1240 2420 0 0 {name=l245 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 1280 2420 0 1 {name=l246 sig_type=std_logic lab=vdd}
+T {diode off} 1370 2460 0 0 0.2 0.2 {}
