@@ -33,7 +33,7 @@ test:
 	tclsh tests/all.tcl
 
 sim: netlists
-	signoff sim $(CONFIG) sfdr --corner tt
+	signoff sim $(CONFIG) sfdr --corner tt --samples 0
 
 check: schematics netlists test
 	signoff run $(CONFIG)
@@ -41,8 +41,11 @@ check: schematics netlists test
 	@cat signoff/pending
 
 accuracy: netlists
-	signoff sim $(CONFIG) sfdr --corner tt
+	signoff sim $(CONFIG) sfdr --corner tt --samples 0
 	signoff sim $(CONFIG) sfdr_fine --corner tt
+	tclsh measure/agree.tcl sfdr_db 1.0 \
+	  build/signoff/dousamp.sim.sfdr/spec/sfdr/tt/post.log \
+	  build/signoff/dousamp.sim.sfdr_fine/spec/sfdr_fine/tt/post.log
 
 clean:
 	rm -rf build spec

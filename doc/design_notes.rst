@@ -64,3 +64,44 @@ Measurement: first phi1e fall before the first clock rise
 The function measurement paired each fall of ``phi1e`` with the clock rise
 before it, which does not exist for a track cut short by the release. It now
 pairs each fall with the first rise after it.
+
+Sampler: outputs drawn to ``vss`` at each flip-around turn-on
+-------------------------------------------------------------
+At ``ss_cold`` the held error was 13.65 mV (``signoff sim signoff/dousamp.toml
+function --corner ss_cold``). At the start of each hold the output common mode
+fell to about 0.1 V and the summing nodes to -0.54 V, so the bottom-plate
+switches conducted and took signal charge. The flip-around bootstraps join
+their lower plates to the outputs while the hold device ``MH``, slow at the
+cold corner, still held those plates at ``vss``. The hold sense ``MJ`` is now
+low-Vt and twice as wide, so ``MH`` lets go before ``MB`` conducts; small
+capacitors on the hold and cascode nodes keep them within the rails. The same
+run then gave 1.43 mV.
+
+Boosted phases: high level set by the load
+------------------------------------------
+With the real gate load of a few switches, each boost capacitor lifted its
+phase by about 0.96 ``vdd``, to 2.8 V at ``ff_hot``, so the OTA's boosted
+switches saw 2.27 V. A capacitor from each boosted phase to ``vss`` now forms a
+divider with the boost capacitor, so the swing is about 0.85 ``vdd`` whatever
+the load.
+
+Power-down: kicks below ``vss``
+-------------------------------
+The ``stress`` run at ``ff_hot`` found 2.26 V across four devices, all from
+fast edges coupling into nodes that float at that moment: the bias cascode
+sources (``s1``, ``s2``) pulled to -0.29 V as the cascode gate fell, the OTA
+delay node pulled to -0.27 V through the gate of its long delay device at
+wake-up, the CMFB control node pulled to -0.15 V through the sense capacitors
+as the outputs fell, and the bias ``pd`` node pulled to -0.14 V through its
+own inverter. The fixes: 150 fF on each cascode source, a small switch in
+series with a long delay device whose gate sits at ``vdd``, a slower output
+pull-down with a stronger control-node pull-down, and 20 fF loads on the
+power-down nodes. The same run then gave 2.07 V.
+
+OTA: hold noise above the limit
+-------------------------------
+The first OTA gave more than 250 µV of integrated output noise in hold at
+85 °C. The NMOS sinks were made four times longer, which lifts their
+overdrive and cuts their transconductance, and a 1.125 pF differential
+capacitor across the outputs narrows the noise bandwidth. ``signoff sim
+signoff/dousamp.toml noise --corner tt`` then gave 216.7 µV.

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and
-who were given only the requirements and the plan. Each finding below is a case
-that fails, with its severity, the fix taken into the plan, and the test or run
+The plan was reviewed before design work, from the requirements and the plan
+alone. R1 to R12 are the findings of that review, S1 and S2 the cases of a
+second reading of the plan against the specification. Each row gives the case
+that fails, its severity, the fix taken into the plan, and the test or run
 that covers it now. "Not yet covered" means that the part which carries the
 test is not built, and the item stands in ``signoff/pending``.
 
@@ -90,8 +91,8 @@ test is not built, and the item stands in ``signoff/pending``.
      - A maximum step near 0.5 ns with the clock edges as breakpoints, and a
        recorded rerun of ``sfdr`` at ``reltol`` 1e-5 and a 10 ps step that
        must agree within 1 dB.
-     - ``make accuracy``, recorded in the datasheet notes; CI time in the
-       README.
+     - ``make accuracy``, recorded in the notes on transient accuracy;
+       CI time in the README.
    * - R10
      - In hold both loops close only through capacitors, so a DC operating
        point runs the OTA open loop and the outputs go to a rail.

@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=tail}
-T {input pair, 60 uA each; L=1 for output resistance, area kept small for the feedback factor} 110 40 0 0 0.2 0.2 {}
+T {input pair, 75 uA each; L=1 for output resistance, area kept small for the feedback factor} 110 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MINN L=1 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 440 30 0 1 {name=l6 sig_type=std_logic lab=foldp}
@@ -42,31 +42,31 @@ C {lab_pin.sym} 860 30 0 1 {name=l10 sig_type=std_logic lab=ibias_p1}
 C {lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=ibias_p1}
 C {lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {unit diode, 10 uA; standard Vt because low-Vt PMOS has several times the output conductance} 950 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MTAIL L=0.5 W=144 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MTAIL L=0.5 W=180 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 30 0 1 {name=l14 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1240 0 0 0 {name=l15 sig_type=std_logic lab=ibias_p1}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {12 units, 120 uA; slew is 60 uA per side into about 1.1 pF} 1370 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MTOPP L=0.5 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {15 units, 150 uA; slew is 75 uA per side into about 3 pF with the output capacitor; 12 units left the hold unsettled at ss_cold} 1370 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MTOPP L=0.5 W=90 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 30 0 1 {name=l18 sig_type=std_logic lab=sourcep}
 C {lab_pin.sym} 1660 0 0 0 {name=l19 sig_type=std_logic lab=ibias_p1}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {6 units, 60 uA output branch} 1790 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MTOPN L=0.5 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {7.5 units, 75 uA output branch, half the tail so that neither cascode starves in slew} 1790 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MTOPN L=0.5 W=90 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 30 0 1 {name=l22 sig_type=std_logic lab=sourcen}
 C {lab_pin.sym} 2080 0 0 0 {name=l23 sig_type=std_logic lab=ibias_p1}
 C {lab_pin.sym} 2120 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {6 units, 60 uA output branch} 2210 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MPCASP L=1 W=120 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {7.5 units, 75 uA output branch} 2210 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MPCASP L=1 W=150 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l25 sig_type=std_logic lab=sourcep}
 C {lab_pin.sym} 20 250 0 1 {name=l26 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 220 0 0 {name=l27 sig_type=std_logic lab=pcascode}
 C {lab_pin.sym} 20 220 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {PMOS cascode, 0.29 V left at a 1.1 V output at ss_hot} 110 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=MPCASN L=1 W=120 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=MPCASN L=1 W=150 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 190 0 1 {name=l29 sig_type=std_logic lab=sourcen}
 C {lab_pin.sym} 440 250 0 1 {name=l30 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 400 220 0 0 {name=l31 sig_type=std_logic lab=pcascode}
@@ -102,37 +102,37 @@ C {lab_pin.sym} 20 470 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 440 0 0 {name=l51 sig_type=std_logic lab=ibias_n1}
 C {lab_pin.sym} 20 440 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {unit diode, 10 uA; L=4 lifts Vov to cut the sink noise} 110 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=MSINKP L=4 W=56 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=MSINKP L=4 W=72 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 410 0 1 {name=l53 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 440 470 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 440 0 0 {name=l55 sig_type=std_logic lab=ibias_n1}
 C {lab_pin.sym} 440 440 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {7 units on the fixed bias} 530 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MSINKCP L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {9 units on the fixed bias} 530 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MSINKCP L=1 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 410 0 1 {name=l57 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 860 470 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 440 0 0 {name=l59 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 860 440 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {5 units on the CMFB node; short to keep the control node light, so the switched-capacitor loop settles in a few cycles} 950 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=MNCASP L=1.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {6 units on the CMFB node, 15 units a side with the fixed ones; short to keep the control node light, so the switched-capacitor loop settles in a few cycles} 950 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=MNCASP L=1.5 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 410 0 1 {name=l61 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1280 470 0 1 {name=l62 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1240 440 0 0 {name=l63 sig_type=std_logic lab=ncascode}
 C {lab_pin.sym} 1280 440 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {NMOS cascode, long for output resistance} 1370 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=MSINKN L=4 W=56 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=MSINKN L=4 W=72 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 410 0 1 {name=l65 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 1700 470 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 440 0 0 {name=l67 sig_type=std_logic lab=ibias_n1}
 C {lab_pin.sym} 1700 440 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {7 units on the fixed bias} 1790 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 440 0 0 {name=MSINKCN L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {9 units on the fixed bias} 1790 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 440 0 0 {name=MSINKCN L=1 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 410 0 1 {name=l69 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 2120 470 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 440 0 0 {name=l71 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 2120 440 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {5 units on the CMFB node; short to keep the control node light, so the switched-capacitor loop settles in a few cycles} 2210 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNCASN L=1.5 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {6 units on the CMFB node, 15 units a side with the fixed ones; short to keep the control node light, so the switched-capacitor loop settles in a few cycles} 2210 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNCASN L=1.5 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l73 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 690 0 1 {name=l74 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} -20 660 0 0 {name=l75 sig_type=std_logic lab=ncascode}
