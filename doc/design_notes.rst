@@ -105,3 +105,26 @@ The first OTA gave more than 250 µV of integrated output noise in hold at
 overdrive and cuts their transconductance, and a 1.125 pF differential
 capacitor across the outputs narrows the noise bandwidth. ``signoff sim
 signoff/dousamp.toml noise --corner tt`` then gave 216.7 µV.
+
+OTA: hold unsettled at ``ss_cold`` after the output capacitor
+-------------------------------------------------------------
+The output capacitor that brought the noise within its limit also tripled the
+load of each output, so slew fell to about 20 V/µs and the hold no longer
+settled: SFDR fell from 100.7 dB to 77.7 dB at ``tt`` and to 63.1 dB at
+``ss_cold``, with one mismatch sample at 60.0 dB (``signoff sim
+signoff/dousamp.toml sfdr --corner ss_cold``). More OTA current settles the
+hold but raises the noise, since the sinks and top sources grow with it. Runs
+of ``sfdr --corner ss_cold --samples 0`` and ``noise --corner ff_hot``:
+
+===============================================  ========  =========
+OTA currents against the first sizing            SFDR, dB  Noise, µV
+===============================================  ========  =========
+1 (first sizing)                                 63.1      236.3
+1.25                                             77.4      242.8
+1.5                                              89.6      251.0
+2, input pair 1.5 times wider                    88.8      259.4
+2, input pair twice as wide                      87.9      260.3
+===============================================  ========  =========
+
+The OTA now runs at 1.25 times its first currents (150 µA tail, 75 µA in
+each output branch), the largest step that keeps the noise within 250 µV.
