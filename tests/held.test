@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests helpers.tcl]
+source [file join $root tests cases bad_raw.tcl]
 set pi [expr {acos(-1)}]
 
 proc near {value expected tolerance} {
@@ -94,8 +95,10 @@ test held-missing-vector {a record without the outputs fails} -body {
 } -returnCodes error -match glob -result {*no vector v(outp)*}
 
 test held-truncated {a truncated raw file fails} -body {
-    held sfdr [file join $root tests cases truncated.raw]
-} -returnCodes error -match glob -result {*truncated*}
+    set path [file join [temporaryDirectory] cut.raw]
+    write_truncated $path
+    held sfdr $path
+} -returnCodes error -match glob -result {*: truncated, 960 of 1600 data bytes*}
 
 test held-short-record {a record with too few samples fails} -body {
     set path [bench_raw [file join [temporaryDirectory] short.raw] 20 [sine_record -70]]

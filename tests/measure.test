@@ -10,6 +10,7 @@ foreach part {raw sample spectrum settle} {
 }
 set cases [file join $root tests cases]
 source [file join $root tests helpers.tcl]
+source [file join $cases bad_raw.tcl]
 
 # Make a record of a sine in bin, with extra tones given as {bin dBc ...}.
 proc tone {count bin amplitude {extras {}}} {
@@ -46,11 +47,15 @@ test raw-ngspice {an ngspice RC step reads 1 - 1/e at one time constant} -body {
 } -result 1
 
 test raw-truncated {a truncated raw file fails} -body {
-    raw::read [file join $cases truncated.raw]
-} -returnCodes error -match glob -result {*truncated*}
+    set path [file join [makeDirectory damaged] cut.raw]
+    write_truncated $path
+    raw::read $path
+} -returnCodes error -match glob -result {*: truncated, 960 of 1600 data bytes}
 
 test raw-garbled {a garbled header fails} -body {
-    raw::read [file join $cases garbled.raw]
+    set path [file join [makeDirectory damaged] bad.raw]
+    write_garbled $path
+    raw::read $path
 } -returnCodes error -match glob -result {*no variable or point count*}
 
 test raw-missing-file {a missing raw file fails} -body {
