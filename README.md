@@ -89,7 +89,9 @@ Build everything and pass the tests, which is what CI runs:
 
 `make check` draws and netlists the leaves, runs the Tcl measurement tests, runs
 `signoff run signoff/dousamp.toml` over every corner, and prints the open items.
-`make accuracy` reruns the `sfdr` bench at `reltol` 1e-5 with a 10 ps step.
+`make accuracy` reruns the `sfdr` bench at `reltol` 1e-5 with a 10 ps step; its
+last result (0.714 dB from the normal run at `tt`) is in the notes on transient
+accuracy under `doc/`.
 
 ## Layout of the repository
 
