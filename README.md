@@ -87,6 +87,10 @@ Build everything and pass the tests, which is what CI runs:
 
     make check
 
+CI (`.ci/run`, which runs `make check`) took 467 s on this machine's 8 cores,
+from a clean clone with an empty `HOME`, and ended in `SIGNOFF OPEN` with the
+same figures as the table above.
+
 `make check` draws and netlists the leaves, runs the Tcl measurement tests, runs
 `signoff run signoff/dousamp.toml` over every corner, and prints the open items.
 `make accuracy` reruns the `sfdr` bench at `reltol` 1e-5 with a 10 ps step; its
