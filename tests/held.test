@@ -55,6 +55,15 @@ test held-function-worst-late {the larger error wins when it comes last} -body {
     list [dict get $figures error_mv] [dict get $figures signed_error_mv]
 } -result {3.0000 3.0000}
 
+test held-function-input-at-fall {the input is taken where phi1e falls, not where the output is read} -body {
+    set inputs [lrepeat 30 0.1]
+    set held [lrepeat 30 0.1]
+    set moved [lrepeat 30 0.15]
+    set path [bench_raw [file join [temporaryDirectory] function.raw] 30 $held $inputs -1e-3 $moved]
+    set figures [held function $path --release 0 --skip 8 --count 16]
+    dict get $figures error_mv
+} -result 0.0000
+
 test held-wake {a held value settling by 5 percent a cycle meets 1 mV at a known sample} -body {
     set held {}
     for {set k 0} {$k < 40} {incr k} {

@@ -22,8 +22,9 @@ proc write_raw {path names columns} {
 
 # A 10 MHz bench record on a 1 ns grid: clock rising at 10 ns + k 100 ns,
 # phi1e falling at 58 ns + k 100 ns, differential output held[k] from the rise
-# that ends cycle k's track onwards. Returns the raw file's path.
-proc bench_raw {path cycles held {inputs {}} {supply -1e-3}} {
+# that ends cycle k's track onwards. The input is inputs[k] in cycle k's track,
+# and moves to moved[k] in its hold when moved is given. Returns the raw file's path.
+proc bench_raw {path cycles held {inputs {}} {supply -1e-3} {moved {}}} {
     set time {}
     set clock {}
     set phi1e {}
@@ -46,6 +47,9 @@ proc bench_raw {path cycles held {inputs {}} {supply -1e-3}} {
         lappend outp [expr {0.9 + $value / 2.0}]
         lappend outn [expr {0.9 - $value / 2.0}]
         set input [expr {$cycle >= 0 && $cycle < [llength $inputs] ? [lindex $inputs $cycle] : 0.0}]
+        if {$phase >= 50 && $cycle >= 0 && $cycle < [llength $moved]} {
+            set input [lindex $moved $cycle]
+        }
         lappend inp [expr {0.9 + $input / 2.0}]
         lappend inn [expr {0.9 - $input / 2.0}]
         lappend current $supply
