@@ -123,11 +123,12 @@ if {[catch {
             }
             need $pairs [expr {2 * (${--skip} + ${--count})}] "samples"
             set pairs [lrange $pairs [expr {2 * ${--skip}}] [expr {2 * (${--skip} + ${--count}) - 1}]]
+            set sampled [lmap {fall read} $pairs {set fall}]
+            set reads [lmap {fall read} $pairs {set read}]
+            set inputs [lmap p [sample::at $time [raw::vector $plot v(inp)] $sampled] \
+                             n [sample::at $time [raw::vector $plot v(inn)] $sampled] {expr {$p - $n}}]
             set worst 0.0
-            foreach {fall read} $pairs {
-                set input [expr {[lindex [sample::at $time [raw::vector $plot v(inp)] [list $fall]] 0] - \
-                                 [lindex [sample::at $time [raw::vector $plot v(inn)] [list $fall]] 0]}]
-                set output [lindex [held $plot [list $read]] 0]
+            foreach input $inputs output [held $plot $reads] {
                 set difference [expr {$output - $input}]
                 if {abs($difference) > abs($worst)} {
                     set worst $difference

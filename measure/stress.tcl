@@ -21,7 +21,6 @@ if {[catch {
     set devices [netlist::mosfets [netlist::read $files] $cell $instance $connections]
     puts "[llength $devices] MOSFETs under $instance"
     set plot [raw::read $path]
-    set columns [dict create]
     proc column {plot node} {
         if {$node in {0 gnd}} {
             return {}
