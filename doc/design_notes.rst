@@ -81,13 +81,15 @@ Boosted phases: high level set by the load
 ------------------------------------------
 With the real gate load of a few switches, each boost capacitor lifted its
 phase by about 0.96 ``vdd``, to 2.8 V at ``ff_hot``, so the OTA's boosted
-switches saw 2.27 V. A capacitor from each boosted phase to ``vss`` now forms a
+switches saw 2.27 V (a run at ``ff_hot`` whose command line was not
+recorded). A capacitor from each boosted phase to ``vss`` now forms a
 divider with the boost capacitor, so the swing is about 0.85 ``vdd`` whatever
 the load.
 
 Power-down: kicks below ``vss``
 -------------------------------
-The ``stress`` run at ``ff_hot`` found 2.26 V across four devices, all from
+``signoff sim signoff/dousamp.toml stress --corner ff_hot`` found 2.26 V
+across four devices, all from
 fast edges coupling into nodes that float at that moment: the bias cascode
 sources (``s1``, ``s2``) pulled to -0.29 V as the cascode gate fell, the OTA
 delay node pulled to -0.27 V through the gate of its long delay device at
@@ -101,7 +103,8 @@ power-down nodes. The same run then gave 2.07 V.
 OTA: hold noise above the limit
 -------------------------------
 The first OTA gave more than 250 µV of integrated output noise in hold at
-85 °C. The NMOS sinks were made four times longer, which lifts their
+85 °C (``signoff sim signoff/dousamp.toml noise``; which corner was worst was
+not recorded). The NMOS sinks were made four times longer, which lifts their
 overdrive and cuts their transconductance, and a 1.125 pF differential
 capacitor across the outputs narrows the noise bandwidth. ``signoff sim
 signoff/dousamp.toml noise --corner tt`` then gave 216.7 µV.

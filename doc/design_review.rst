@@ -5,7 +5,9 @@ The plan was reviewed before design work, from the requirements and the plan
 alone. R1 to R12 are the findings of that review, S1 and S2 the cases of a
 second reading of the plan against the specification. Each row gives the case
 that fails, its severity, the fix taken into the plan, and the test or run
-that covers it now. "Not yet covered" means that the part which carries the
+that covers it now. The figures in the failing cases are the review's own estimates
+from the plan, not simulation results; the runs that now cover each case are
+in the last column. "Not yet covered" means that the part which carries the
 test is not built, and the item stands in ``signoff/pending``.
 
 .. list-table::
