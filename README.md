@@ -87,7 +87,7 @@ Build everything and pass the tests, which is what CI runs:
 
     make check
 
-CI (`.ci/run`, which runs `make check`) took 467 s on this machine's 8 cores,
+CI (`.ci/run`, which runs `make check`) took 415 s on this machine's 8 cores,
 from a clean clone with an empty `HOME`, and ended in `SIGNOFF OPEN` with the
 same figures as the table above.
 
