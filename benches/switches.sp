@@ -60,18 +60,29 @@ csumn4 sumn4 0 100f
 xs4 vdd 0 inp4 inn4 outp4 outn4 sump4 sumn4 vcmi phi1 phi1_n phi1e phi2 phi2_n sampler
 
 .control
-save v(inp1) v(inn1) v(outp1) v(outn1) v(xs1.topp) v(xs1.topn) v(xs1.gate_inp) v(xs1.gate_inn)
-save vsump1#branch vsumn1#branch v(inp2) v(inn2) v(outp2) v(outn2) v(xs2.topp) v(xs2.topn)
-save v(xs2.gate_inp) v(xs2.gate_inn) vsump2#branch vsumn2#branch v(inp3) v(inn3) v(outp3) v(outn3)
-save v(xs3.topp) v(xs3.topn) v(xs3.gate_inp) v(xs3.gate_inn) vsump3#branch vsumn3#branch v(vdd) vvdd#branch
-save v(xs4.topp) v(xs4.topn) v(sump4) v(sumn4) v(phi1) v(phi1_n) v(phi1e) v(phi2)
-save v(phi2_n) v(sumn3) v(sump3) v(vcmi) v(xs3.boost_fan) v(xs3.boost_fap) v(xs3.boost_inn) v(xs3.boost_inp)
-save v(xs3.cas_fan) v(xs3.cas_fap) v(xs3.cas_inn) v(xs3.cas_inp) v(xs3.ctl_fan) v(xs3.ctl_fap) v(xs3.ctl_inn) v(xs3.ctl_inp)
-save v(xs3.gate_fan) v(xs3.gate_fap) v(xs3.hold_fan) v(xs3.hold_fap) v(xs3.hold_inn) v(xs3.hold_inp) v(xs3.lower_fan) v(xs3.lower_fap)
-save v(xs3.lower_inn) v(xs3.lower_inp) v(inn4) v(inp4) v(outn4) v(outp4) v(xs4.boost_fan) v(xs4.boost_fap)
-save v(xs4.boost_inn) v(xs4.boost_inp) v(xs4.cas_fan) v(xs4.cas_fap) v(xs4.cas_inn) v(xs4.cas_inp) v(xs4.ctl_fan) v(xs4.ctl_fap)
-save v(xs4.ctl_inn) v(xs4.ctl_inp) v(xs4.gate_fan) v(xs4.gate_fap) v(xs4.gate_inn) v(xs4.gate_inp) v(xs4.hold_fan) v(xs4.hold_fap)
-save v(xs4.hold_inn) v(xs4.hold_inp) v(xs4.lower_fan) v(xs4.lower_fap) v(xs4.lower_inn) v(xs4.lower_inp)
+set sides = ( inp inn fap fan )
+set tracks = ( inp inn outp outn )
+set tops = ( topp topn topp topn )
+set phases = ( phi1 phi1 phi2 phi2 )
+set phases_n = ( phi1_n phi1_n phi2_n phi2_n )
+
+* Save the ramped nodes and ammeters
+save v(vdd) vvdd#branch v(vcmi) v(phi1) v(phi1_n) v(phi1e) v(phi2) v(phi2_n)
+foreach level 1 2 3 4
+  save v(inp$level) v(inn$level) v(outp$level) v(outn$level) v(xs{$level}.topp) v(xs{$level}.topn)
+  save v(xs{$level}.gate_inp) v(xs{$level}.gate_inn) v(sump$level) v(sumn$level)
+end
+foreach level 1 2 3
+  save vsump{$level}#branch vsumn{$level}#branch
+end
+
+* Save every inner node of the two stressed instances
+foreach level 3 4
+  foreach side inp inn fap fan
+    save v(xs{$level}.boost_$side) v(xs{$level}.cas_$side) v(xs{$level}.ctl_$side) v(xs{$level}.gate_$side)
+    save v(xs{$level}.hold_$side) v(xs{$level}.lower_$side)
+  end
+end
 
 * Run three clock periods
 tran 0.1n 300n 0 0.2n
@@ -81,60 +92,19 @@ define mx(a, b) 0.5*(a + b + abs(a - b))
 let ron_in = 0
 let ron_fa = 0
 let vgs_min = 10
-let r = (v(inp1) - v(xs1.topp))/i(vsump1)
-meas tran r_in_p1 find r at=231n
-let r = (v(outp1) - v(xs1.topp))/i(vsump1)
-meas tran r_fa_p1 find r at=271n
-let vgs = v(xs1.gate_inp) - v(inp1)
-meas tran vgs_p1 min vgs from=210n to=227n
-let ron_in = mx(ron_in, r_in_p1)
-let ron_fa = mx(ron_fa, r_fa_p1)
-let vgs_min = -mx(-vgs_min, -vgs_p1)
-let r = (v(inn1) - v(xs1.topn))/i(vsumn1)
-meas tran r_in_n1 find r at=231n
-let r = (v(outn1) - v(xs1.topn))/i(vsumn1)
-meas tran r_fa_n1 find r at=271n
-let vgs = v(xs1.gate_inn) - v(inn1)
-meas tran vgs_n1 min vgs from=210n to=227n
-let ron_in = mx(ron_in, r_in_n1)
-let ron_fa = mx(ron_fa, r_fa_n1)
-let vgs_min = -mx(-vgs_min, -vgs_n1)
-let r = (v(inp2) - v(xs2.topp))/i(vsump2)
-meas tran r_in_p2 find r at=231n
-let r = (v(outp2) - v(xs2.topp))/i(vsump2)
-meas tran r_fa_p2 find r at=271n
-let vgs = v(xs2.gate_inp) - v(inp2)
-meas tran vgs_p2 min vgs from=210n to=227n
-let ron_in = mx(ron_in, r_in_p2)
-let ron_fa = mx(ron_fa, r_fa_p2)
-let vgs_min = -mx(-vgs_min, -vgs_p2)
-let r = (v(inn2) - v(xs2.topn))/i(vsumn2)
-meas tran r_in_n2 find r at=231n
-let r = (v(outn2) - v(xs2.topn))/i(vsumn2)
-meas tran r_fa_n2 find r at=271n
-let vgs = v(xs2.gate_inn) - v(inn2)
-meas tran vgs_n2 min vgs from=210n to=227n
-let ron_in = mx(ron_in, r_in_n2)
-let ron_fa = mx(ron_fa, r_fa_n2)
-let vgs_min = -mx(-vgs_min, -vgs_n2)
-let r = (v(inp3) - v(xs3.topp))/i(vsump3)
-meas tran r_in_p3 find r at=231n
-let r = (v(outp3) - v(xs3.topp))/i(vsump3)
-meas tran r_fa_p3 find r at=271n
-let vgs = v(xs3.gate_inp) - v(inp3)
-meas tran vgs_p3 min vgs from=210n to=227n
-let ron_in = mx(ron_in, r_in_p3)
-let ron_fa = mx(ron_fa, r_fa_p3)
-let vgs_min = -mx(-vgs_min, -vgs_p3)
-let r = (v(inn3) - v(xs3.topn))/i(vsumn3)
-meas tran r_in_n3 find r at=231n
-let r = (v(outn3) - v(xs3.topn))/i(vsumn3)
-meas tran r_fa_n3 find r at=271n
-let vgs = v(xs3.gate_inn) - v(inn3)
-meas tran vgs_n3 min vgs from=210n to=227n
-let ron_in = mx(ron_in, r_in_n3)
-let ron_fa = mx(ron_fa, r_fa_n3)
-let vgs_min = -mx(-vgs_min, -vgs_n3)
+foreach level 1 2 3
+  foreach side p n
+    let r = (v(in$side$level) - v(xs{$level}.top$side))/i(vsum$side$level)
+    meas tran r_in_$side$level find r at=231n
+    let r = (v(out$side$level) - v(xs{$level}.top$side))/i(vsum$side$level)
+    meas tran r_fa_$side$level find r at=271n
+    let vgs = v(xs{$level}.gate_in$side) - v(in$side$level)
+    meas tran vgs_$side$level min vgs from=210n to=227n
+    let ron_in = mx(ron_in, r_in_$side$level)
+    let ron_fa = mx(ron_fa, r_fa_$side$level)
+    let vgs_min = -mx(-vgs_min, -vgs_$side$level)
+  end
+end
 
 * Take the tracking time constant from the 63% and 86% points
 let vdiff = v(xs4.topp) - v(xs4.topn) - v(sump4) + v(sumn4)
@@ -142,317 +112,74 @@ meas tran t63 when vdiff=-0.1056 td=200n fall=1
 meas tran t86 when vdiff=-0.2918 td=200n fall=1
 let track_f3db_mhz = 1e-6/(2*3.14159265*(t86 - t63))
 
-* Find the largest terminal pair and junction forward bias at 1.1 V and stepped
+* Find the largest terminal pair and junction forward bias at 1.1 V and stepped.
+* Each pair is one device's gate-source, gate-drain or drain-source, from the
+* sampler's device list; gate to bulk is left out while the channel is inverted.
 let vmax = 0
 let vfwd = -10
-let vmax = mx(vmax, vecmax(abs(v(inp3)-v(xs3.gate_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.gate_inp)-v(xs3.topp))))
-let vmax = mx(vmax, vecmax(abs(v(inp3)-v(xs3.topp))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.gate_inp)-v(xs3.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(v(inp3)-v(xs3.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(-v(phi1_n))))
-let vmax = mx(vmax, vecmax(abs(v(phi1_n)-v(xs3.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(-v(xs3.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(-v(xs3.hold_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.hold_inp)-v(xs3.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(vdd))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(xs3.hold_inp))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.hold_inp))))
-let vmax = mx(vmax, vecmax(abs(-v(xs3.cas_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.cas_inp)-v(xs3.hold_inp))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.gate_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.boost_inp)-v(xs3.gate_inp))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.boost_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.boost_inp)-v(xs3.ctl_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.ctl_inp)-v(xs3.gate_inp))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(xs3.ctl_inp))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.ctl_inp))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(xs3.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.ctl_inp)-v(xs3.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.cas_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.cas_inp)-v(xs3.gate_inp))))
-let vmax = mx(vmax, vecmax(abs(v(phi1_n)-v(xs3.cas_inp))))
-let vmax = mx(vmax, vecmax(abs(v(inn3)-v(xs3.gate_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.gate_inn)-v(xs3.topn))))
-let vmax = mx(vmax, vecmax(abs(v(inn3)-v(xs3.topn))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.gate_inn)-v(xs3.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(v(inn3)-v(xs3.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(v(phi1_n)-v(xs3.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(-v(xs3.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(-v(xs3.hold_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.hold_inn)-v(xs3.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(xs3.hold_inn))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.hold_inn))))
-let vmax = mx(vmax, vecmax(abs(-v(xs3.cas_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.cas_inn)-v(xs3.hold_inn))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.gate_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.boost_inn)-v(xs3.gate_inn))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.boost_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.boost_inn)-v(xs3.ctl_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.ctl_inn)-v(xs3.gate_inn))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(xs3.ctl_inn))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.ctl_inn))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(xs3.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.ctl_inn)-v(xs3.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.cas_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.cas_inn)-v(xs3.gate_inn))))
-let vmax = mx(vmax, vecmax(abs(v(phi1_n)-v(xs3.cas_inn))))
-let vmax = mx(vmax, vecmax(abs(v(outp3)-v(xs3.gate_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.gate_fap)-v(xs3.topp))))
-let vmax = mx(vmax, vecmax(abs(v(outp3)-v(xs3.topp))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.gate_fap)-v(xs3.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(v(outp3)-v(xs3.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(-v(phi2_n))))
-let vmax = mx(vmax, vecmax(abs(v(phi2_n)-v(xs3.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(-v(xs3.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(-v(xs3.hold_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.hold_fap)-v(xs3.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(vdd))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(xs3.hold_fap))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.hold_fap))))
-let vmax = mx(vmax, vecmax(abs(-v(xs3.cas_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.cas_fap)-v(xs3.hold_fap))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.gate_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.boost_fap)-v(xs3.gate_fap))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.boost_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.boost_fap)-v(xs3.ctl_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.ctl_fap)-v(xs3.gate_fap))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(xs3.ctl_fap))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.ctl_fap))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(xs3.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.ctl_fap)-v(xs3.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.cas_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.cas_fap)-v(xs3.gate_fap))))
-let vmax = mx(vmax, vecmax(abs(v(phi2_n)-v(xs3.cas_fap))))
-let vmax = mx(vmax, vecmax(abs(v(outn3)-v(xs3.gate_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.gate_fan)-v(xs3.topn))))
-let vmax = mx(vmax, vecmax(abs(v(outn3)-v(xs3.topn))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.gate_fan)-v(xs3.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(v(outn3)-v(xs3.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(v(phi2_n)-v(xs3.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(-v(xs3.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(-v(xs3.hold_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.hold_fan)-v(xs3.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(xs3.hold_fan))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.hold_fan))))
-let vmax = mx(vmax, vecmax(abs(-v(xs3.cas_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.cas_fan)-v(xs3.hold_fan))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.gate_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.boost_fan)-v(xs3.gate_fan))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.boost_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.boost_fan)-v(xs3.ctl_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.ctl_fan)-v(xs3.gate_fan))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(xs3.ctl_fan))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.ctl_fan))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(xs3.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.ctl_fan)-v(xs3.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs3.cas_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs3.cas_fan)-v(xs3.gate_fan))))
-let vmax = mx(vmax, vecmax(abs(v(phi2_n)-v(xs3.cas_fan))))
-let vmax = mx(vmax, vecmax(abs(v(phi1e)-v(vcmi))))
-let vmax = mx(vmax, vecmax(abs(v(phi1e)-v(sump3))))
-let vmax = mx(vmax, vecmax(abs(v(sump3)-v(vcmi))))
-let vmax = mx(vmax, vecmax(abs(v(phi1e)-v(sumn3))))
-let vmax = mx(vmax, vecmax(abs(v(sumn3)-v(vcmi))))
-let vfwd = mx(vfwd, vecmax(-v(xs3.topp)))
-let vfwd = mx(vfwd, vecmax(-v(inp3)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.lower_inp)))
-let vfwd = mx(vfwd, vecmax(v(xs3.hold_inp)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.hold_inp)))
-let vfwd = mx(vfwd, vecmax(v(vdd)-v(xs3.boost_inp)))
-let vfwd = mx(vfwd, vecmax(v(xs3.gate_inp)-v(xs3.boost_inp)))
-let vfwd = mx(vfwd, vecmax(v(xs3.ctl_inp)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.ctl_inp)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.gate_inp)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.cas_inp)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.topn)))
-let vfwd = mx(vfwd, vecmax(-v(inn3)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.lower_inn)))
-let vfwd = mx(vfwd, vecmax(v(xs3.hold_inn)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.hold_inn)))
-let vfwd = mx(vfwd, vecmax(v(vdd)-v(xs3.boost_inn)))
-let vfwd = mx(vfwd, vecmax(v(xs3.gate_inn)-v(xs3.boost_inn)))
-let vfwd = mx(vfwd, vecmax(v(xs3.ctl_inn)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.ctl_inn)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.gate_inn)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.cas_inn)))
-let vfwd = mx(vfwd, vecmax(-v(outp3)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.lower_fap)))
-let vfwd = mx(vfwd, vecmax(v(xs3.hold_fap)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.hold_fap)))
-let vfwd = mx(vfwd, vecmax(v(vdd)-v(xs3.boost_fap)))
-let vfwd = mx(vfwd, vecmax(v(xs3.gate_fap)-v(xs3.boost_fap)))
-let vfwd = mx(vfwd, vecmax(v(xs3.ctl_fap)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.ctl_fap)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.gate_fap)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.cas_fap)))
-let vfwd = mx(vfwd, vecmax(-v(outn3)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.lower_fan)))
-let vfwd = mx(vfwd, vecmax(v(xs3.hold_fan)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.hold_fan)))
-let vfwd = mx(vfwd, vecmax(v(vdd)-v(xs3.boost_fan)))
-let vfwd = mx(vfwd, vecmax(v(xs3.gate_fan)-v(xs3.boost_fan)))
-let vfwd = mx(vfwd, vecmax(v(xs3.ctl_fan)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.ctl_fan)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.gate_fan)))
-let vfwd = mx(vfwd, vecmax(-v(xs3.cas_fan)))
-let vfwd = mx(vfwd, vecmax(-v(sump3)))
-let vfwd = mx(vfwd, vecmax(-v(vcmi)))
-let vfwd = mx(vfwd, vecmax(-v(sumn3)))
-let vmax = mx(vmax, vecmax(abs(v(inp4)-v(xs4.gate_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.gate_inp)-v(xs4.topp))))
-let vmax = mx(vmax, vecmax(abs(v(inp4)-v(xs4.topp))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.gate_inp)-v(xs4.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(v(inp4)-v(xs4.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(-v(phi1_n))))
-let vmax = mx(vmax, vecmax(abs(v(phi1_n)-v(xs4.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(-v(xs4.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(-v(xs4.hold_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.hold_inp)-v(xs4.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(vdd))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(xs4.hold_inp))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.hold_inp))))
-let vmax = mx(vmax, vecmax(abs(-v(xs4.cas_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.cas_inp)-v(xs4.hold_inp))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.gate_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.boost_inp)-v(xs4.gate_inp))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.boost_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.boost_inp)-v(xs4.ctl_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.ctl_inp)-v(xs4.gate_inp))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(xs4.ctl_inp))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.ctl_inp))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(xs4.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.ctl_inp)-v(xs4.lower_inp))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.cas_inp))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.cas_inp)-v(xs4.gate_inp))))
-let vmax = mx(vmax, vecmax(abs(v(phi1_n)-v(xs4.cas_inp))))
-let vmax = mx(vmax, vecmax(abs(v(inn4)-v(xs4.gate_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.gate_inn)-v(xs4.topn))))
-let vmax = mx(vmax, vecmax(abs(v(inn4)-v(xs4.topn))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.gate_inn)-v(xs4.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(v(inn4)-v(xs4.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(v(phi1_n)-v(xs4.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(-v(xs4.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(-v(xs4.hold_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.hold_inn)-v(xs4.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(xs4.hold_inn))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.hold_inn))))
-let vmax = mx(vmax, vecmax(abs(-v(xs4.cas_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.cas_inn)-v(xs4.hold_inn))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.gate_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.boost_inn)-v(xs4.gate_inn))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.boost_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.boost_inn)-v(xs4.ctl_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.ctl_inn)-v(xs4.gate_inn))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(xs4.ctl_inn))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.ctl_inn))))
-let vmax = mx(vmax, vecmax(abs(v(phi1)-v(xs4.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.ctl_inn)-v(xs4.lower_inn))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.cas_inn))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.cas_inn)-v(xs4.gate_inn))))
-let vmax = mx(vmax, vecmax(abs(v(phi1_n)-v(xs4.cas_inn))))
-let vmax = mx(vmax, vecmax(abs(v(outp4)-v(xs4.gate_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.gate_fap)-v(xs4.topp))))
-let vmax = mx(vmax, vecmax(abs(v(outp4)-v(xs4.topp))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.gate_fap)-v(xs4.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(v(outp4)-v(xs4.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(-v(phi2_n))))
-let vmax = mx(vmax, vecmax(abs(v(phi2_n)-v(xs4.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(-v(xs4.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(-v(xs4.hold_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.hold_fap)-v(xs4.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(vdd))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(xs4.hold_fap))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.hold_fap))))
-let vmax = mx(vmax, vecmax(abs(-v(xs4.cas_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.cas_fap)-v(xs4.hold_fap))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.gate_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.boost_fap)-v(xs4.gate_fap))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.boost_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.boost_fap)-v(xs4.ctl_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.ctl_fap)-v(xs4.gate_fap))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(xs4.ctl_fap))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.ctl_fap))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(xs4.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.ctl_fap)-v(xs4.lower_fap))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.cas_fap))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.cas_fap)-v(xs4.gate_fap))))
-let vmax = mx(vmax, vecmax(abs(v(phi2_n)-v(xs4.cas_fap))))
-let vmax = mx(vmax, vecmax(abs(v(outn4)-v(xs4.gate_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.gate_fan)-v(xs4.topn))))
-let vmax = mx(vmax, vecmax(abs(v(outn4)-v(xs4.topn))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.gate_fan)-v(xs4.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(v(outn4)-v(xs4.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(v(phi2_n)-v(xs4.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(-v(xs4.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(-v(xs4.hold_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.hold_fan)-v(xs4.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(xs4.hold_fan))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.hold_fan))))
-let vmax = mx(vmax, vecmax(abs(-v(xs4.cas_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.cas_fan)-v(xs4.hold_fan))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.gate_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.boost_fan)-v(xs4.gate_fan))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.boost_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.boost_fan)-v(xs4.ctl_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.ctl_fan)-v(xs4.gate_fan))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(xs4.ctl_fan))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.ctl_fan))))
-let vmax = mx(vmax, vecmax(abs(v(phi2)-v(xs4.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.ctl_fan)-v(xs4.lower_fan))))
-let vmax = mx(vmax, vecmax(abs(v(vdd)-v(xs4.cas_fan))))
-let vmax = mx(vmax, vecmax(abs(v(xs4.cas_fan)-v(xs4.gate_fan))))
-let vmax = mx(vmax, vecmax(abs(v(phi2_n)-v(xs4.cas_fan))))
-let vmax = mx(vmax, vecmax(abs(v(phi1e)-v(vcmi))))
-let vmax = mx(vmax, vecmax(abs(v(phi1e)-v(sump4))))
-let vmax = mx(vmax, vecmax(abs(v(sump4)-v(vcmi))))
-let vmax = mx(vmax, vecmax(abs(v(phi1e)-v(sumn4))))
-let vmax = mx(vmax, vecmax(abs(v(sumn4)-v(vcmi))))
-let vfwd = mx(vfwd, vecmax(-v(xs4.topp)))
-let vfwd = mx(vfwd, vecmax(-v(inp4)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.lower_inp)))
-let vfwd = mx(vfwd, vecmax(v(xs4.hold_inp)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.hold_inp)))
-let vfwd = mx(vfwd, vecmax(v(vdd)-v(xs4.boost_inp)))
-let vfwd = mx(vfwd, vecmax(v(xs4.gate_inp)-v(xs4.boost_inp)))
-let vfwd = mx(vfwd, vecmax(v(xs4.ctl_inp)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.ctl_inp)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.gate_inp)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.cas_inp)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.topn)))
-let vfwd = mx(vfwd, vecmax(-v(inn4)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.lower_inn)))
-let vfwd = mx(vfwd, vecmax(v(xs4.hold_inn)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.hold_inn)))
-let vfwd = mx(vfwd, vecmax(v(vdd)-v(xs4.boost_inn)))
-let vfwd = mx(vfwd, vecmax(v(xs4.gate_inn)-v(xs4.boost_inn)))
-let vfwd = mx(vfwd, vecmax(v(xs4.ctl_inn)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.ctl_inn)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.gate_inn)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.cas_inn)))
-let vfwd = mx(vfwd, vecmax(-v(outp4)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.lower_fap)))
-let vfwd = mx(vfwd, vecmax(v(xs4.hold_fap)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.hold_fap)))
-let vfwd = mx(vfwd, vecmax(v(vdd)-v(xs4.boost_fap)))
-let vfwd = mx(vfwd, vecmax(v(xs4.gate_fap)-v(xs4.boost_fap)))
-let vfwd = mx(vfwd, vecmax(v(xs4.ctl_fap)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.ctl_fap)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.gate_fap)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.cas_fap)))
-let vfwd = mx(vfwd, vecmax(-v(outn4)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.lower_fan)))
-let vfwd = mx(vfwd, vecmax(v(xs4.hold_fan)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.hold_fan)))
-let vfwd = mx(vfwd, vecmax(v(vdd)-v(xs4.boost_fan)))
-let vfwd = mx(vfwd, vecmax(v(xs4.gate_fan)-v(xs4.boost_fan)))
-let vfwd = mx(vfwd, vecmax(v(xs4.ctl_fan)-v(vdd)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.ctl_fan)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.gate_fan)))
-let vfwd = mx(vfwd, vecmax(-v(xs4.cas_fan)))
-let vfwd = mx(vfwd, vecmax(-v(sump4)))
-let vfwd = mx(vfwd, vecmax(-v(vcmi)))
-let vfwd = mx(vfwd, vecmax(-v(sumn4)))
+foreach level 3 4
+  set x = xs$level
+  foreach k 1 2 3 4
+    set s = $sides[$k]
+    set track = $tracks[$k]$level
+    set top = $tops[$k]
+    set phase = $phases[$k]
+    set phase_n = $phases_n[$k]
+
+    * pairs of the main, plate and hold devices
+    let vmax = mx(vmax, vecmax(abs(v($track) - v({$x}.gate_$s))))
+    let vmax = mx(vmax, vecmax(abs(v({$x}.gate_$s) - v({$x}.$top))))
+    let vmax = mx(vmax, vecmax(abs(v($track) - v({$x}.$top))))
+    let vmax = mx(vmax, vecmax(abs(v({$x}.gate_$s) - v({$x}.lower_$s))))
+    let vmax = mx(vmax, vecmax(abs(v($track) - v({$x}.lower_$s))))
+    let vmax = mx(vmax, vecmax(abs(v($phase_n) - v({$x}.lower_$s))))
+    let vmax = mx(vmax, vecmax(abs(v({$x}.lower_$s))))
+    let vmax = mx(vmax, vecmax(abs(v({$x}.hold_$s))))
+    let vmax = mx(vmax, vecmax(abs(v({$x}.hold_$s) - v({$x}.lower_$s))))
+    let vmax = mx(vmax, vecmax(abs(v($phase) - v(vdd))))
+    let vmax = mx(vmax, vecmax(abs(v($phase) - v({$x}.hold_$s))))
+    let vmax = mx(vmax, vecmax(abs(v(vdd) - v({$x}.hold_$s))))
+    let vmax = mx(vmax, vecmax(abs(v({$x}.cas_$s))))
+    let vmax = mx(vmax, vecmax(abs(v({$x}.cas_$s) - v({$x}.hold_$s))))
+
+    * pairs of the boost, control and discharge devices
+    let vmax = mx(vmax, vecmax(abs(v(vdd) - v({$x}.gate_$s))))
+    let vmax = mx(vmax, vecmax(abs(v({$x}.boost_$s) - v({$x}.gate_$s))))
+    let vmax = mx(vmax, vecmax(abs(v(vdd) - v({$x}.boost_$s))))
+    let vmax = mx(vmax, vecmax(abs(v({$x}.boost_$s) - v({$x}.ctl_$s))))
+    let vmax = mx(vmax, vecmax(abs(v({$x}.ctl_$s) - v({$x}.gate_$s))))
+    let vmax = mx(vmax, vecmax(abs(v($phase) - v({$x}.ctl_$s))))
+    let vmax = mx(vmax, vecmax(abs(v(vdd) - v({$x}.ctl_$s))))
+    let vmax = mx(vmax, vecmax(abs(v($phase) - v({$x}.lower_$s))))
+    let vmax = mx(vmax, vecmax(abs(v({$x}.ctl_$s) - v({$x}.lower_$s))))
+    let vmax = mx(vmax, vecmax(abs(v(vdd) - v({$x}.cas_$s))))
+    let vmax = mx(vmax, vecmax(abs(v({$x}.cas_$s) - v({$x}.gate_$s))))
+    let vmax = mx(vmax, vecmax(abs(v($phase_n) - v({$x}.cas_$s))))
+    let vmax = mx(vmax, vecmax(abs(v($phase_n))))
+
+    * junctions: NMOS drains and sources over vss, PMOS ones under their n-well
+    let vfwd = mx(vfwd, vecmax(-v($track)))
+    let vfwd = mx(vfwd, vecmax(-v({$x}.$top)))
+    let vfwd = mx(vfwd, vecmax(-v({$x}.lower_$s)))
+    let vfwd = mx(vfwd, vecmax(-v({$x}.hold_$s)))
+    let vfwd = mx(vfwd, vecmax(-v({$x}.ctl_$s)))
+    let vfwd = mx(vfwd, vecmax(-v({$x}.gate_$s)))
+    let vfwd = mx(vfwd, vecmax(-v({$x}.cas_$s)))
+    let vfwd = mx(vfwd, vecmax(v({$x}.hold_$s) - v(vdd)))
+    let vfwd = mx(vfwd, vecmax(v(vdd) - v({$x}.boost_$s)))
+    let vfwd = mx(vfwd, vecmax(v({$x}.gate_$s) - v({$x}.boost_$s)))
+    let vfwd = mx(vfwd, vecmax(v({$x}.ctl_$s) - v(vdd)))
+  end
+
+  * bottom-plate switches
+  foreach sum sump$level sumn$level
+    let vmax = mx(vmax, vecmax(abs(v(phi1e) - v(vcmi))))
+    let vmax = mx(vmax, vecmax(abs(v($sum) - v(vcmi))))
+    let vmax = mx(vmax, vecmax(abs(v(phi1e) - v($sum))))
+    let vfwd = mx(vfwd, vecmax(-v($sum)))
+    let vfwd = mx(vfwd, vecmax(-v(vcmi)))
+  end
+end
 
 * Average the bootstrap supply current of one sampler
 meas tran ivdd avg i(vvdd) from=100n to=300n
