@@ -103,6 +103,8 @@ if {[catch {
             set current [mean [raw::vector $plot time] [raw::vector $plot i(vdd)] [expr {[lindex $instants 0] - $period}] [lindex $instants end]]
             lappend figures sfdr_db [format %.3f [dict get $result sfdr_db]] \
                 sndr_db [format %.3f [dict get $result sndr_db]] \
+                hd2_db [format %.3f [dict get $result hd2_db]] \
+                hd3_db [format %.3f [dict get $result hd3_db]] \
                 tone_v [format %.5f [dict get $result tone]] \
                 cm_error_mv [format %.3f [cm_error $plot [lindex $instants 0] ${--vcm}]] \
                 power_mw [format %.5f [expr {-$current * $vdd * 1e3}]]

@@ -135,8 +135,28 @@ proc spectrum::analyse {samples {bin {}}} {
     }
     set tonePower [expr {$tone * $tone / 2.0}]
     set floor 1e-300
-    return [dict create \
+    set result [dict create \
         bin $bin tone $tone spur_bin $spurBin \
         sfdr_db [expr {20.0 * log10($tone / max($spur, $floor))}] \
         sndr_db [expr {10.0 * log10($tonePower / max($rest, $floor))}]]
+
+    # Add HD2 and HD3 in dBc where they fold onto a bin of their own
+    foreach order {2 3} {
+        set harmonic [harmonic [llength $samples] $bin $order]
+        if {$harmonic != 0 && $harmonic != $bin} {
+            set amplitude [lindex $amplitudes $harmonic]
+            dict set result hd${order}_bin $harmonic
+            dict set result hd${order}_db [expr {20.0 * log10(max($amplitude, $floor) / $tone)}]
+        }
+    }
+    return $result
+}
+
+# Bin that harmonic order of a tone in bin folds onto, in a record of count samples.
+proc spectrum::harmonic {count bin order} {
+    set folded [expr {($order * $bin) % $count}]
+    if {2 * $folded > $count} {
+        set folded [expr {$count - $folded}]
+    }
+    return $folded
 }

@@ -120,6 +120,28 @@ test spectrum-sndr {two spurs at -70 and -76 dBc give their power sum} -body {
     near [dict get $result sndr_db] $expected 1e-6
 } -result 1
 
+test spectrum-harmonics-folded {at 31/64 fs, HD2 folds to bin 2 and HD3 to bin 29} -body {
+    set result [spectrum::analyse [tone 64 31 0.4 {2 -75 29 -82}]]
+    list [dict get $result hd2_bin] [format %.3f [dict get $result hd2_db]] \
+         [dict get $result hd3_bin] [format %.3f [dict get $result hd3_db]]
+} -result {2 -75.000 29 -82.000}
+
+test spectrum-harmonics-swapped {the levels follow their bins when HD3 is the larger} -body {
+    set result [spectrum::analyse [tone 64 31 0.4 {2 -82 29 -75}]]
+    list [format %.3f [dict get $result hd2_db]] [format %.3f [dict get $result hd3_db]]
+} -result {-82.000 -75.000}
+
+test spectrum-harmonics-unfolded {a tone in bin 5 of 64 has HD2 in bin 10 and HD3 in bin 15} -body {
+    set result [spectrum::analyse [tone 64 5 0.4 {10 -60 15 -66 29 -90}]]
+    list [dict get $result hd2_bin] [format %.3f [dict get $result hd2_db]] \
+         [dict get $result hd3_bin] [format %.3f [dict get $result hd3_db]]
+} -result {10 -60.000 15 -66.000}
+
+test spectrum-harmonic-on-tone {HD3 of a tone at fs/4 folds onto the tone, so it is not given} -body {
+    set result [spectrum::analyse [tone 64 16 0.4 {29 -70}]]
+    list [dict exists $result hd2_db] [dict exists $result hd3_db]
+} -result {1 0}
+
 test spectrum-fft-matches-dft {the 4096-point FFT and a direct 48-point DFT read the same tone} -body {
     set long [spectrum::analyse [tone 4096 1901 0.25 {1509 -80}]]
     set short [spectrum::analyse [tone 48 7 0.25 {21 -80}]]
