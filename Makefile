@@ -6,7 +6,7 @@ SCHEMATICS := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dousamp.toml
 
-.PHONY: all schematics netlists test sim check accuracy clean
+.PHONY: all schematics netlists test sim check accuracy crossings clean
 
 all: netlists
 
@@ -46,6 +46,23 @@ accuracy: netlists
 	tclsh measure/agree.tcl sfdr_db 1.0 \
 	  build/signoff/dousamp.sim.sfdr/spec/sfdr/tt/post.log \
 	  build/signoff/dousamp.sim.sfdr_fine/spec/sfdr_fine/tt/post.log
+
+# Run each block's shortest bench at the crossing corners, two corners at a time.
+CROSSING_CORNERS := ff_hot_lowv,ff_cold ss_cold_lowrc,ss_hot_lowrc ff_hot_highrc,ff_cold_highrc
+CROSSING_BENCHES := biasrun clocks switches ota_dc loop
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@cat $(CONFIG) benches/crossings.toml > build/crossings/dousamp.toml
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  case $$bench in loop) at="--at range=0,1";; *) at="";; esac; \
+	  for corners in $(CROSSING_CORNERS); do \
+	    echo "signoff sim build/crossings/dousamp.toml $$bench --corner $$corners --samples 0 $$at"; \
+	    signoff sim build/crossings/dousamp.toml $$bench --corner $$corners --samples 0 $$at || status=1; \
+	  done; \
+	done > build/crossings/crossings.log 2>&1; \
+	cat build/crossings/crossings.log; exit $$status
 
 clean:
 	rm -rf build spec
