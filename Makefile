@@ -1,12 +1,13 @@
 # Dousamp build
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := bias clockgen sampler ota
 SCHEMATICS := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dousamp.toml
 
-.PHONY: all schematics netlists test sim check accuracy clean
+.PHONY: all schematics netlists layout layout-png test sim check accuracy clean
 
 all: netlists
 
@@ -29,14 +30,30 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
 
+# Magic keeps going after a script error, so look for one in its log too.
+layout: build/layout/sampler.gds
+
+build/layout/sampler.gds: layout/sampler.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "layout sampler"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl \
+	  < /dev/null > build/layout/sampler.log 2>&1 || { cat build/layout/sampler.log; exit 1; }
+	@! grep -n "^Error" build/layout/sampler.log || { rm -f $@; exit 1; }
+	@test -s $@
+
+layout-png: build/layout/sampler.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/sampler.gds doc/sampler_layout.png
+
 test:
 	tclsh tests/all.tcl
 
 sim: netlists
 	signoff sim $(CONFIG) sfdr --corner tt --samples 0
 
-check: schematics netlists test
+check: schematics netlists layout test
 	signoff run $(CONFIG)
+	signoff run signoff/sampler.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -11,7 +11,11 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 # Paint a via stack between two metals over one area
-proc stack {from to x0 y0 x1 y1} {
+proc stack {from to xa ya xb yb} {
+    set x0 [expr {min($xa, $xb)}]
+    set x1 [expr {max($xa, $xb)}]
+    set y0 [expr {min($ya, $yb)}]
+    set y1 [expr {max($ya, $yb)}]
     set metals {li m1 m2 m3 m4 m5}
     set cuts {mcon via1 via2 via3 via4}
     set first [lsearch $metals $from]
@@ -311,6 +315,118 @@ foreach x [list $first_x $last_x] {
     stack m1 m4 [expr {$x - 0.2}] [expr {$y0 + 0.1}] [expr {$x + 0.2}] [expr {$y1 - 0.1}]
 }
 
+# Bootstrapped switches, p side left of the array and n side mirrored
+set edge 88.0
+set trunk 40.0
+set north(vdd) {82.0 83.0}
+set north(phi1) {84.0 84.6}
+set north(phi1_n) {85.4 86.0}
+set north(phi2) {86.8 87.4}
+set north(phi2_n) {88.2 88.8}
+set input(p) [bootswitch inp 16 4 20 inp topp phi1 phi1_n -78 34 0]
+set input(n) [bootswitch inn 16 4 20 inn topn phi1 phi1_n 44 34 1]
+set flip(p) [bootswitch fap 6 2 19 outp topp phi2 phi2_n -74 -12 0]
+set flip(n) [bootswitch fan 6 2 19 outn topn phi2 phi2_n 44 -12 1]
+
+# Draw a rectangle from any two corners
+proc span {layer xa ya xb yb} {
+    rect $layer [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] \
+        [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
+}
+
+foreach side {p n} {
+    set out [expr {$side eq "p" ? -1 : 1}]
+
+    # Take the top plate of both switches to a trunk beside the array
+    lassign $bus(top_a) y0 y1
+    set low [lindex [dict get $flip($side) top] 2]
+    span m4 [expr {$out * $trunk}] $low [expr {$out * ($trunk + 2.0)}] $y1
+    span m4 [expr {$out * $trunk}] $y0 [expr {$out * 28.0}] $y1
+    foreach switch [list $input($side) $flip($side)] {
+        lassign [dict get $switch top] layer x0 y0 x1 y1
+        set inner [expr {$out < 0 ? $x1 : $x0}]
+        span $layer [expr {$inner - $out * 0.5}] $y0 [expr {$out * ($trunk + 0.6)}] $y1
+        stack $layer m4 [expr {$out * ($trunk + 1.6)}] [expr {$y0 + 0.3}] \
+            [expr {$out * ($trunk + 0.6)}] [expr {$y1 - 0.3}]
+    }
+}
+
+# Join a switch's edge rectangle to a rail across the metal between
+proc reach {join layer x0 x1 y} {
+    lassign $join from jx0 jy0 jx1 jy1
+    set up [expr {$y > $jy1}]
+    set ya [expr {$up ? $jy0 : $jy1}]
+    span $from $x0 $ya $x1 [expr {$up ? $y + 0.3 : $y - 0.3}]
+    if {$from ne $layer} {
+        stack $layer $from [expr {$x0 + 0.1}] [expr {$y - 0.15}] [expr {$x1 - 0.1}] [expr {$y + 0.15}]
+    }
+}
+
+proc middle {pair} {
+    lassign $pair a b
+    return [expr {($a + $b) / 2.0}]
+}
+
+set outer_channel {80.0 81.5 83.0 84.5}
+foreach side {p n} {
+    set out [expr {$side eq "p" ? -1 : 1}]
+    set upper $input($side)
+    set lower $flip($side)
+    set gap0 [lindex [dict get $lower bbox] 3]
+    set gap1 [lindex [dict get $upper bbox] 1]
+
+    # Bring the tracked terminals out to the cell edge
+    foreach switch [list $upper $lower] {
+        lassign [dict get $switch tracked] layer x0 y0 x1 y1
+        span $layer [expr {$out < 0 ? $x1 : $x0}] $y0 [expr {$out * $edge}] $y1
+    }
+
+    # Run the upper switch's supply and phases straight up to the rails
+    foreach {net rail_name} {vdd vdd phase phi1 phase_n phi1_n} {
+        set join [dict get $upper $net]
+        lassign $join layer x0 y0 x1 y1
+        reach $join m3 $x0 $x1 [middle $north($rail_name)]
+    }
+
+    # Run the lower switch's through the gap and up the outer channel
+    set track $gap0
+    foreach {net rail_name channel} {vdd vdd 1 phase phi2 2 phase_n phi2_n 3} {
+        set join [dict get $lower $net]
+        lassign $join layer x0 y0 x1 y1
+        set track [expr {$track + 0.9}]
+        set x [expr {$out * [lindex $outer_channel $channel]}]
+        reach $join m3 $x0 $x1 $track
+        span m3 [expr {($x0 + $x1) / 2.0}] [expr {$track - 0.3}] $x [expr {$track + 0.3}]
+        span m2 [expr {$x - 0.3}] [expr {$track - 0.3}] [expr {$x + 0.3}] [expr {[middle $north($rail_name)] + 0.3}]
+        stack m2 m3 [expr {$x - 0.2}] [expr {$track - 0.15}] [expr {$x + 0.2}] [expr {$track + 0.15}]
+        stack m2 m3 [expr {$x - 0.2}] [expr {[middle $north($rail_name)] - 0.15}] \
+            [expr {$x + 0.2}] [expr {[middle $north($rail_name)] + 0.15}]
+    }
+
+    # Take both switches' vss down to the rail below
+    set join [dict get $upper vss]
+    lassign $join layer x0 y0 x1 y1
+    set track [expr {$gap1 - 0.9}]
+    set x [expr {$out * [lindex $outer_channel 0]}]
+    reach $join m3 $x0 $x1 $track
+    span m3 [expr {($x0 + $x1) / 2.0}] [expr {$track - 0.3}] $x [expr {$track + 0.3}]
+    span m2 [expr {$x - 0.3}] [middle $rail(vss)] [expr {$x + 0.3}] [expr {$track + 0.3}]
+    stack m2 m3 [expr {$x - 0.2}] [expr {$track - 0.15}] [expr {$x + 0.2}] [expr {$track + 0.15}]
+    stack m1 m2 [expr {$x - 0.2}] [expr {[middle $rail(vss)] - 0.15}] \
+        [expr {$x + 0.2}] [expr {[middle $rail(vss)] + 0.15}]
+    set join [dict get $lower vss]
+    lassign $join layer x0 y0 x1 y1
+    reach $join m1 $x0 $x1 [middle $rail(vss)]
+}
+
+# Rails above the switches
+foreach name [array names north] {
+    lassign $north($name) y0 y1
+    rect m3 [expr {-$edge + 2.0}] $y0 [expr {$edge - 2.0}] $y1
+}
+lassign $rail(vss) y0 y1
+rect m1 [expr {-$edge + 6.0}] $y0 [expr {$edge - 6.0}] $y1
+
 # Label the ports and the probed plates
 set ports {vdd vss inp inn outp outn sump sumn vcmi phi1 phi1_n phi1e phi2 phi2_n}
 proc port_number {name} {
@@ -329,3 +445,20 @@ lassign $rail(phi1e) y0 y1
 tag phi1e m3 -1 $y0 1 $y1 [port_number phi1e]
 lassign $rail(vss) y0 y1
 tag vss m1 -1 $y0 1 $y1 [port_number vss]
+foreach name [array names north] {
+    lassign $north($name) y0 y1
+    tag $name m3 -1 $y0 1 $y1 [port_number $name]
+}
+foreach side {p n} {
+    set out [expr {$side eq "p" ? -1 : 1}]
+    foreach switch [list $input($side) $flip($side)] net {in out} {
+        lassign [dict get $switch tracked] layer x0 y0 x1 y1
+        tag $net$side $layer [expr {$out * ($edge - 1.0)}] $y0 [expr {$out * $edge}] $y1 \
+            [port_number $net$side]
+    }
+}
+
+# Write the layout
+select top cell
+gds write build/layout/sampler.gds
+quit -noprompt
