@@ -39,6 +39,30 @@ proc tag {name layer xa ya xb yb {port 0}} {
     }
 }
 
+# Draw on the left half as the mirror image of the right
+proc mirror_rect {layer x y x0 y0 x1 y1} {
+    if {$x < 0} {
+        rect $layer [expr {$x - $x1}] [expr {$y + $y0}] [expr {$x - $x0}] [expr {$y + $y1}]
+    } else {
+        rect $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
+    }
+}
+
+# Draw a rectangle from any two corners
+proc span {layer xa ya xb yb} {
+    rect $layer [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] \
+        [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
+}
+
+proc middle {pair} {
+    lassign $pair a b
+    return [expr {($a + $b) / 2.0}]
+}
+
+proc via4 {x y} {
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
 # Make a kit device cell once and place copies of it
 proc device {type args} {
     box values 0 0 0 0
@@ -647,11 +671,10 @@ proc row_y {j} {
     return [expr {$j * $pitch_y}]
 }
 
-set capm_offset -0.73
-
 # Give the strip offsets from a unit centre in the right half, where the
-# kit's cell keeps its capm centre at x = -0.73 and its bottom-plate contact
-# on the right; the left half is the mirror image.
+# kit's cell has its bottom-plate contact on the right and its capm centre
+# 0.73 um left of its origin.
+set capm_offset -0.73
 set strips {
     sum_a {-1.6 sumn sump}
     sum_b {1.6 sump sumn}
@@ -681,11 +704,7 @@ proc strip_key {i net} {
     }
 }
 
-proc via4 {x y} {
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-}
-
-# Place the units and the dummy ring
+# Place the units inside a ring of dummies
 # Narrow the top-plate contact to the middle of each unit, since a via4
 # cannot stand on a MIM contact, and cover the plate with m4 of its own.
 set unit [device sky130_fd_pr__cap_mim_m3_1 w 5.44 l 5.44 ccov 35]
@@ -713,14 +732,6 @@ for {set j 0} {$j < $rows} {incr j} {
 }
 
 # Tie both plates of every dummy to one m4 ring
-proc mirror_rect {layer x y x0 y0 x1 y1} {
-    if {$x < 0} {
-        rect $layer [expr {$x - $x1}] [expr {$y + $y0}] [expr {$x - $x0}] [expr {$y + $y1}]
-    } else {
-        rect $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
-    }
-}
-
 set first_x [column_x 0]
 set last_x [column_x [expr {$columns - 1}]]
 set first_y [row_y 0]
@@ -887,17 +898,6 @@ set input(p) [bootswitch inp 16 4 20 inp topp phi1 phi1_n [expr {-$inner - $inpu
 set input(n) [bootswitch inn 16 4 20 inn topn phi1 phi1_n $inner 33.0 1]
 set flip(p) [bootswitch fap 6 2 19 outp topp phi2 phi2_n [expr {-$inner - $flip_width}] 9.5 0]
 set flip(n) [bootswitch fan 6 2 19 outn topn phi2 phi2_n $inner 9.5 1]
-
-# Draw a rectangle from any two corners
-proc span {layer xa ya xb yb} {
-    rect $layer [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] \
-        [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
-}
-
-proc middle {pair} {
-    lassign $pair a b
-    return [expr {($a + $b) / 2.0}]
-}
 
 set north(vdd) {76.0 76.8}
 set north(phi1) {77.4 78.2}
