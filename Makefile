@@ -30,9 +30,9 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
 
-# Magic keeps going after a script error, so look for one in its log too.
 layout: build/layout/sampler.gds
 
+# Magic goes on after a script error, so look for one in its log too.
 build/layout/sampler.gds: layout/sampler.tcl
 	@mkdir -p build/layout
 	@rm -f $@
