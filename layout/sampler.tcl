@@ -643,27 +643,63 @@ units internal
 snap internal
 
 # Unit capacitor array
-# Columns are 12.8 um apart so that each column carries all four m5 strips
-# (sump, sumn, topp, topn) over its units. Every unit then sees the same
-# wiring, and its side is set only by where its two via4 cuts are.
-set pitch_x 12.8
+# The m5 strips run in channels between the columns, never over a plate, so
+# that the two halves' nets see little of each other. Each unit reaches the
+# strips of its own side by m4 tabs, so its side is set by its letter alone.
 set pitch_y 7.0
-set columns 6
 set rows 10
 set pattern {
     PNPN
-    NPNP
     PNPN
     NPNP
     NPNP
-    PNPN
     NPNP
+    NPNP
+    PNPN
     PNPN
 }
 
+# Lay out the left half from the axis outwards: a top channel for the
+# column beside the axis, then that column, the sum channel that it shares
+# with the next column, the next column, its top channel and the dummies.
+# Each channel holds two m5 strips, with 0.6 um to the plates beside it.
+# A unit's m3 reaches 2.92 um past its capm centre on the top-plate side
+# and 4.38 um on the contact side.
+set sum_gap 6.0
+set top_gap 3.0
+set x [expr {-$top_gap / 2.0 - 0.8}]
+set strip(2,topp) $x
+set strip(2,topn) [set x [expr {$x - 1.6 - $top_gap}]]
+set centre(2) [set x [expr {$x - 0.8 - 0.6 - 4.38}]]
+set strip(2,sumn) [set x [expr {$x - 2.92 - 0.6 - 0.8}]]
+set strip(2,sump) [set x [expr {$x - 1.6 - $sum_gap}]]
+set strip(1,sumn) $strip(2,sumn)
+set strip(1,sump) $strip(2,sump)
+set centre(1) [set x [expr {$x - 0.8 - 0.6 - 2.92}]]
+set strip(1,topp) [set x [expr {$x - 4.38 - 0.6 - 0.8}]]
+set strip(1,topn) [set x [expr {$x - 1.6 - $top_gap}]]
+set centre(0) [expr {$x - 0.8 - 0.6 - 2.92}]
+
+# Give each column its centre and whether it is mirrored; a mirrored unit
+# has its bottom-plate contact on the west. Tabs into the shared sum
+# channel leave its two columns at different heights.
+set column_x [list $centre(0) $centre(1) $centre(2) \
+    [expr {-$centre(2)}] [expr {-$centre(1)}] [expr {-$centre(0)}]]
+set column_mirror {1 1 0 1 0 0}
+set columns [llength $column_x]
+set swap {sump sumn sumn sump topp topn topn topp}
+foreach i {1 2} rise {1.8 -1.8} {
+    set channel($i) [dict create rise $rise]
+    foreach net {sump sumn topp topn} {
+        dict set channel($i) $net $strip($i,$net)
+        dict set channel([expr {5 - $i}]) [dict get $swap $net] [expr {-$strip($i,$net)}]
+    }
+    dict set channel([expr {5 - $i}]) rise $rise
+}
+
 proc column_x {i} {
-    global pitch_x columns
-    return [expr {($i - ($columns - 1) / 2.0) * $pitch_x}]
+    global column_x
+    return [lindex $column_x $i]
 }
 
 proc row_y {j} {
@@ -671,43 +707,28 @@ proc row_y {j} {
     return [expr {$j * $pitch_y}]
 }
 
-# Give the strip offsets from a unit centre in the right half, where the
-# kit's cell has its bottom-plate contact on the right and its capm centre
-# 0.73 um left of its origin.
-set capm_offset -0.73
-set strips {
-    sum_a {-1.6 sumn sump}
-    sum_b {1.6 sump sumn}
-    top_a {4.8 topn topp}
-    top_b {8.0 topp topn}
-}
-
-proc strip_x {i key} {
-    global strips
+# Draw in a unit's own frame, where the bottom-plate contact is on the east
+proc unit_rect {layer i y x0 y0 x1 y1} {
+    global column_mirror
     set x [column_x $i]
-    set offset [lindex [dict get $strips $key] 0]
-    return [expr {$x < 0 ? $x - $offset : $x + $offset}]
-}
-
-proc strip_net {i key} {
-    global strips
-    set nets [lrange [dict get $strips $key] 1 2]
-    return [lindex $nets [expr {[column_x $i] < 0}]]
-}
-
-proc strip_key {i net} {
-    global strips
-    foreach key [dict keys $strips] {
-        if {[strip_net $i $key] eq $net} {
-            return $key
-        }
+    if {[lindex $column_mirror $i]} {
+        rect $layer [expr {$x - $x1}] [expr {$y + $y0}] [expr {$x - $x0}] [expr {$y + $y1}]
+    } else {
+        rect $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
     }
 }
 
+# Run an m4 tab from a unit to a strip and land it there with a via4
+proc tab {i y from strip} {
+    set x [column_x $i]
+    span m4 [expr {$x + $from}] [expr {$y - 0.25}] $strip [expr {$y + 0.25}]
+    rect m4 [expr {$strip - 0.65}] [expr {$y - 0.65}] [expr {$strip + 0.65}] [expr {$y + 0.65}]
+    via4 $strip $y
+}
+
 # Place the units inside a ring of dummies
-# Narrow the top-plate contact to the middle of each unit, since a via4
-# cannot stand on a MIM contact, and cover the plate with m4 of its own.
-set unit [device sky130_fd_pr__cap_mim_m3_1 w 5.44 l 5.44 ccov 35]
+# The kit's cell has its capm centre 0.73 um west of its origin.
+set unit [device sky130_fd_pr__cap_mim_m3_1 w 5.44 l 5.44]
 set count(p) 0
 set count(n) 0
 set count(dummy) 0
@@ -715,10 +736,9 @@ for {set j 0} {$j < $rows} {incr j} {
     for {set i 0} {$i < $columns} {incr i} {
         set x [column_x $i]
         set y [row_y $j]
-        set left [expr {$x < 0}]
-        set origin [expr {$left ? $x + $capm_offset : $x - $capm_offset}]
-        set dummy [expr {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1}]
-        if {$dummy} {
+        set mirror [lindex $column_mirror $i]
+        set origin [expr {$mirror ? $x - 0.73 : $x + 0.73}]
+        if {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1} {
             set side dummy
             set name CD[incr count(dummy)]
         } else {
@@ -726,7 +746,7 @@ for {set j 0} {$j < $rows} {incr j} {
             set side [string tolower $letter]
             set name C[string toupper $side][incr count($side)]
         }
-        place $unit $name $origin $y $left
+        place $unit $name $origin $y $mirror
         set site($i,$j) $side
     }
 }
@@ -739,7 +759,7 @@ set last_y [row_y [expr {$rows - 1}]]
 for {set j 0} {$j < $rows} {incr j} {
     for {set i 0} {$i < $columns} {incr i} {
         if {$site($i,$j) eq "dummy"} {
-            mirror_rect m4 [column_x $i] [row_y $j] -2.525 -2.525 3.9 2.525
+            unit_rect m4 $i [row_y $j] -2.525 -2.525 3.9 2.525
         }
     }
 }
@@ -754,34 +774,40 @@ foreach x [list $first_x $last_x] {
 for {set j 1} {$j < $rows - 1} {incr j} {
     for {set i 1} {$i < $columns - 1} {incr i} {
         set side $site($i,$j)
-        set x [column_x $i]
         set y [row_y $j]
-        rect m4 [expr {$x - 2.525}] [expr {$y - 2.525}] [expr {$x + 2.525}] [expr {$y + 2.525}]
-        mirror_rect m4 $x $y 3.88 -0.7 8.8 0.7
-        via4 [strip_x $i [strip_key $i sum$side]] $y
-        via4 [strip_x $i [strip_key $i top$side]] $y
+        set east [expr {[lindex $column_mirror $i] ? -1 : 1}]
+        set rise [dict get $channel($i) rise]
+        tab $i [expr {$y + $rise}] [expr {$east * -2.4}] [dict get $channel($i) sum$side]
+        tab $i $y [expr {$east * 3.9}] [dict get $channel($i) top$side]
     }
 }
 
 # Buses below and above the array, near and far
-set bus(sum_a) {-5.6 -3.6}
-set bus(sum_b) {-8.4 -6.4}
-set bus(top_a) {67.6 69.6}
-set bus(top_b) {70.4 72.4}
+set bus(sump) {-5.6 -3.6}
+set bus(sumn) {-10.6 -8.6}
+set bus(topp) {67.6 69.6}
+set bus(topn) {71.2 73.2}
 
-# Run the strips from the units to their buses
+# Run the strips from the units to their buses; the right half takes the
+# other net's bus, since the buses swap over at the axis
 set top_unit [row_y [expr {$rows - 2}]]
 set bottom_unit [row_y 1]
+set strip_list {}
 for {set i 1} {$i < $columns - 1} {incr i} {
-    foreach key [dict keys $strips] {
-        set x [strip_x $i $key]
-        lassign $bus($key) y0 y1
-        if {[string match sum* $key]} {
-            rect m5 [expr {$x - 0.8}] $y0 [expr {$x + 0.8}] [expr {$top_unit + 0.8}]
-        } else {
-            rect m5 [expr {$x - 0.8}] [expr {$bottom_unit - 0.8}] [expr {$x + 0.8}] $y1
+    foreach {net x} [dict remove $channel($i) rise] {
+        if {[lsearch $strip_list $x] < 0} {
+            lappend strip_list $x
+            set swap [dict create sump sumn sumn sump topp topn topn topp]
+            set bus_net [expr {$x < 0 ? $net : [dict get $swap $net]}]
+            lassign $bus($bus_net) y0 y1
+            if {[string match sum* $net]} {
+                rect m5 [expr {$x - 0.8}] $y0 [expr {$x + 0.8}] [expr {$top_unit + 2.6}]
+            } else {
+                rect m5 [expr {$x - 0.8}] [expr {$bottom_unit - 1.0}] [expr {$x + 0.8}] $y1
+            }
+            rect m4 [expr {$x - 0.65}] $y0 [expr {$x + 0.65}] $y1
+            via4 $x [expr {($y0 + $y1) / 2.0}]
         }
-        via4 $x [expr {($y0 + $y1) / 2.0}]
     }
 }
 
@@ -799,34 +825,29 @@ proc crossover {near far} {
     via4 1.6 [expr {($f0 + $f1) / 2.0}]
 }
 
-# Draw a bus from an outer x to its end at the crossover
-proc bus_line {key x} {
-    global bus
-    lassign $bus($key) y0 y1
-    set near [string match *_a $key]
-    if {$x < 0} {
-        set end [expr {$near ? -0.9 : 0.5}]
-        rect m4 $x $y0 $end $y1
-    } else {
-        set end [expr {$near ? -0.5 : 0.9}]
-        rect m4 $end $y0 $x $y1
-    }
+# Draw the buses of one net pair from their outer strips to the crossover
+proc buses {near far} {
+    global bus strip
+    lassign $bus($near) n0 n1
+    lassign $bus($far) f0 f1
+    set near_reach [expr {0.65 - $strip(1,$near)}]
+    set far_reach [expr {0.65 - min($strip(1,$far), $strip(2,$far))}]
+    rect m4 -$near_reach $n0 -0.9 $n1
+    rect m4 -0.5 $n0 $near_reach $n1
+    rect m4 -$far_reach $f0 0.5 $f1
+    rect m4 0.9 $f0 $far_reach $f1
+    crossover $bus($near) $bus($far)
 }
 
-crossover $bus(sum_a) $bus(sum_b)
-crossover $bus(top_a) $bus(top_b)
-set outer [expr {[strip_x 1 top_b] - 0.8}]
-foreach key {sum_a sum_b top_a top_b} {
-    bus_line $key $outer
-    bus_line $key [expr {-$outer}]
-}
+buses sump sumn
+buses topp topn
 
 # Bottom-plate switches, mirrored about the axis
-set switch_x 12.0
-set switch_y -12.5
-set rail(vcmi) {-18.7 -18.1}
-set rail(phi1e) {-19.9 -19.3}
-set rail(vss) {-21.1 -20.5}
+set switch_x 9.0
+set switch_y -13.5
+set rail(vcmi) {-19.7 -19.1}
+set rail(phi1e) {-20.9 -20.3}
+set rail(vss) {-22.1 -21.5}
 set bottom_plate [device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 0]
 foreach {name x} [list MBSP [expr {-$switch_x}] MBSN $switch_x] {
     set y $switch_y
@@ -845,7 +866,7 @@ foreach {name x} [list MBSP [expr {-$switch_x}] MBSN $switch_x] {
     mirror_rect m3 $x $y 0.98 [expr {[lindex $rail(phi1e) 0] - $y}] 1.38 -4.04
 
     # Take the middle diffusion up to the near sum bus on m3
-    lassign $bus(sum_a) y0 y1
+    lassign $bus(sump) y0 y1
     set bus_y [expr {($y0 + $y1) / 2.0}]
     mirror_rect m1 $x $y -0.13 -2.3 0.13 2.3
     mirror_rect via1 $x $y -0.13 -2.2 0.13 2.2
@@ -889,11 +910,10 @@ foreach x [list $first_x $last_x] {
 # Bootstrapped switches, p side left of the array and n side mirrored
 # Their east edges face the array, where the top plate joins; their
 # rails meet vertical trunks at the west ends.
-set edge 88.0
-set trunk 40.0
-set inner 44.0
 set input_width 33.51
 set flip_width 32.39
+set trunk [expr {4.38 + 2.5 - [column_x 0]}]
+set inner [expr {$trunk + 4.5}]
 set input(p) [bootswitch inp 16 4 20 inp topp phi1 phi1_n [expr {-$inner - $input_width}] 33.0 0]
 set input(n) [bootswitch inn 16 4 20 inn topn phi1 phi1_n $inner 33.0 1]
 set flip(p) [bootswitch fap 6 2 19 outp topp phi2 phi2_n [expr {-$inner - $flip_width}] 9.5 0]
@@ -904,21 +924,21 @@ set north(phi1) {77.4 78.2}
 set north(phi1_n) {78.8 79.6}
 set north(phi2) {80.2 81.0}
 set north(phi2_n) {81.6 82.4}
-set column(vss) 79.0
-set column(vdd) 80.4
-set column(phi1) 81.8
-set column(phi1_n) 83.2
-set column(phi2) 84.6
-set column(phi2_n) 86.0
+set riser_x [expr {$inner + $input_width + 1.5}]
+foreach net {vss vdd phi1 phi1_n phi2 phi2_n} {
+    set riser($net) $riser_x
+    set riser_x [expr {$riser_x + 1.4}]
+}
+set edge [expr {$riser_x + 0.6}]
 
 foreach side {p n} {
     set out [expr {$side eq "p" ? -1 : 1}]
 
     # Take the top plate of both switches to a trunk beside the array
-    lassign $bus(top_a) y0 y1
+    lassign $bus(topp) y0 y1
     set low [lindex [dict get $flip($side) top] 2]
     span m4 [expr {$out * $trunk}] $low [expr {$out * ($trunk + 2.0)}] $y1
-    span m4 [expr {$out * $trunk}] $y0 [expr {$out * 28.0}] $y1
+    span m4 [expr {$out * $trunk}] $y0 [expr {$out * -$strip(1,topp)}] $y1
     foreach switch [list $input($side) $flip($side)] {
         lassign [dict get $switch top] layer x0 y0 x1 y1
         set east [expr {$out < 0 ? $x0 : $x1}]
@@ -938,7 +958,7 @@ foreach side {p n} {
     foreach switch [list $input($side) $flip($side)] phases {{phi1 phi1_n} {phi2 phi2_n}} {
         foreach key {vdd vss phase phase_n} net [list vdd vss {*}$phases] {
             lassign [dict get $switch $key] layer x0 y0 x1 y1
-            set x [expr {$out * $column($net)}]
+            set x [expr {$out * $riser($net)}]
             span m2 [expr {$out < 0 ? $x0 : $x1}] $y0 [expr {$x + $out * 0.4}] $y1
             stack m2 m3 [expr {$x - 0.2}] [expr {max($y0 + 0.06, $y1 - 0.34)}] \
                 [expr {$x + 0.2}] [expr {$y1 - 0.06}]
@@ -948,13 +968,13 @@ foreach side {p n} {
 
     # Run the trunks up to the rails above, and vss down to its rail
     foreach net {vdd phi1 phi1_n phi2 phi2_n} {
-        set x [expr {$out * $column($net)}]
+        set x [expr {$out * $riser($net)}]
         lassign $north($net) y0 y1
         span m3 [expr {$x - 0.4}] [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 0.3}] \
             [expr {$x + 0.4}] $y1
         stack m2 m3 [expr {$x - 0.2}] [expr {$y0 + 0.1}] [expr {$x + 0.2}] [expr {$y1 - 0.1}]
     }
-    set x [expr {$out * $column(vss)}]
+    set x [expr {$out * $riser(vss)}]
     lassign $rail(vss) y0 y1
     span m3 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] [expr {[tcl::mathfunc::max {*}[dict get $reach vss]] + 0.3}]
     stack m1 m3 [expr {$x - 0.2}] [expr {$y0 + 0.1}] [expr {$x + 0.2}] [expr {$y1 - 0.1}]
@@ -963,10 +983,10 @@ foreach side {p n} {
 # Rails above the switches
 foreach name [array names north] {
     lassign $north($name) y0 y1
-    rect m2 [expr {-$column(phi2_n) - 0.5}] $y0 [expr {$column(phi2_n) + 0.5}] $y1
+    rect m2 [expr {-$riser(phi2_n) - 0.5}] $y0 [expr {$riser(phi2_n) + 0.5}] $y1
 }
 lassign $rail(vss) y0 y1
-rect m1 [expr {-$column(vss) - 0.5}] $y0 [expr {$column(vss) + 0.5}] $y1
+rect m1 [expr {-$riser(vss) - 0.5}] $y0 [expr {$riser(vss) + 0.5}] $y1
 
 # Label the ports and the probed plates
 set ports {vdd vss inp inn outp outn sump sumn vcmi phi1 phi1_n phi1e phi2 phi2_n}
@@ -974,12 +994,12 @@ proc port_number {name} {
     global ports
     return [expr {[lsearch $ports $name] + 1}]
 }
-lassign $bus(sum_a) y0 y1
-tag sump m4 -27 $y0 -26 $y1 [port_number sump]
-tag sumn m4 26 $y0 27 $y1 [port_number sumn]
-lassign $bus(top_a) y0 y1
-tag topp m4 -27 $y0 -26 $y1
-tag topn m4 26 $y0 27 $y1
+lassign $bus(sump) y0 y1
+tag sump m4 -20 $y0 -19 $y1 [port_number sump]
+tag sumn m4 19 $y0 20 $y1 [port_number sumn]
+lassign $bus(topp) y0 y1
+tag topp m4 -34 $y0 -33 $y1
+tag topn m4 33 $y0 34 $y1
 lassign $rail(vcmi) y0 y1
 tag vcmi m2 -1 $y0 1 $y1 [port_number vcmi]
 lassign $rail(phi1e) y0 y1
