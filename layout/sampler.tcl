@@ -683,10 +683,10 @@ set centre(0) [expr {$x - 0.8 - 0.6 - 2.92}]
 # Give each column its centre and whether it is mirrored; a mirrored unit
 # has its bottom-plate contact on the west. Tabs into the shared sum
 # channel leave its two columns at different heights.
-set column_x [list $centre(0) $centre(1) $centre(2) \
+set centres [list $centre(0) $centre(1) $centre(2) \
     [expr {-$centre(2)}] [expr {-$centre(1)}] [expr {-$centre(0)}]]
 set column_mirror {1 1 0 1 0 0}
-set columns [llength $column_x]
+set columns [llength $centres]
 set swap {sump sumn sumn sump topp topn topn topp}
 foreach i {1 2} rise {1.8 -1.8} {
     set channel($i) [dict create rise $rise]
@@ -698,8 +698,8 @@ foreach i {1 2} rise {1.8 -1.8} {
 }
 
 proc column_x {i} {
-    global column_x
-    return [lindex $column_x $i]
+    global centres
+    return [lindex $centres $i]
 }
 
 proc row_y {j} {
@@ -797,7 +797,6 @@ for {set i 1} {$i < $columns - 1} {incr i} {
     foreach {net x} [dict remove $channel($i) rise] {
         if {[lsearch $strip_list $x] < 0} {
             lappend strip_list $x
-            set swap [dict create sump sumn sumn sump topp topn topn topp]
             set bus_net [expr {$x < 0 ? $net : [dict get $swap $net]}]
             lassign $bus($bus_net) y0 y1
             if {[string match sum* $net]} {
@@ -899,7 +898,6 @@ rect m2 [expr {-$switch_x - 0.2}] $y0 [expr {$switch_x + 0.2}] $y1
 lassign $rail(phi1e) y0 y1
 rect m3 [expr {-$switch_x - 1.4}] $y0 [expr {$switch_x + 1.4}] $y1
 lassign $rail(vss) y0 y1
-rect m1 -40 $y0 40 $y1
 
 # Tie the dummy ring to vss at its lower corners
 foreach x [list $first_x $last_x] {
@@ -909,7 +907,8 @@ foreach x [list $first_x $last_x] {
 
 # Bootstrapped switches, p side left of the array and n side mirrored
 # Their east edges face the array, where the top plate joins; their
-# rails meet vertical trunks at the west ends.
+# rails meet vertical trunks at the west ends. The widths are those that
+# bootswitch draws for these sizes.
 set input_width 33.51
 set flip_width 32.39
 set trunk [expr {4.38 + 2.5 - [column_x 0]}]
@@ -980,7 +979,7 @@ foreach side {p n} {
     stack m1 m3 [expr {$x - 0.2}] [expr {$y0 + 0.1}] [expr {$x + 0.2}] [expr {$y1 - 0.1}]
 }
 
-# Rails above the switches
+# Rails above the switches, and vss under the whole cell
 foreach name [array names north] {
     lassign $north($name) y0 y1
     rect m2 [expr {-$riser(phi2_n) - 0.5}] $y0 [expr {$riser(phi2_n) + 0.5}] $y1
