@@ -37,11 +37,11 @@ ixp 0 outp_ota dc 0 ac 0
 ixn 0 outn_ota dc 0 ac 0
 xsampler vdd 0 inp inn outp outn sump sumn vcmi phi1 phi1_n phi1e phi2 phi2_n sampler
 
-* load the outputs as the next stage does, plus the wire estimates
+* load the outputs as the next stage does, plus the wire estimates of the top
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
-cw_outp outp 0 20f
-cw_outn outn 0 20f
+cw_outp outp 0 10f
+cw_outn outn 0 10f
 cw_sump sump 0 8f
 cw_sumn sumn 0 8f
 

@@ -7,13 +7,13 @@ xsampler vdd vss inp inn outp outn sump sumn vcmi phi1 phi1_n phi1e phi2 phi2_n 
 * the OTA's outp follows its inp, so the p capacitor's summing node goes to its inn
 xota vdd vss sumn sump outp outn outp outn vcm ibias_p1 ibias_p2 ibias_n1 ibias_n2 enable phi1b phi2b phi1c phi2c ota
 
-* estimated wire loads between the leaves
+* estimated wire loads of the routes between the leaves
 * summing nodes: 60 um of metal 2 beside the OTA input pair
 cw_sump sump vss 8f
 cw_sumn sumn vss 8f
-* outputs: the flip-around and CMFB runs, 150 um each
-cw_outp outp vss 20f
-cw_outn outn vss 20f
+* outputs: the CMFB runs, 75 um each; the flip-around runs are in the drawn sampler
+cw_outp outp vss 10f
+cw_outn outn vss 10f
 * phases: 200 um runs from clockgen to the sampler and OTA
 cw_phi1 phi1 vss 25f
 cw_phi1n phi1_n vss 25f
