@@ -265,27 +265,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1540 0 0 {name=COUT7 model=cap_mim_m3_1 W
 C {lab_pin.sym} 1260 1510 0 1 {name=l153 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1260 1570 0 1 {name=l154 sig_type=std_logic lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1540 0 0 {name=COUT8 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1510 0 1 {name=l155 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1680 1570 0 1 {name=l156 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1680 1510 0 1 {name=l155 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1680 1570 0 1 {name=l156 sig_type=std_logic lab=outp}
+T {outp on the bottom plate from here, so each output carries half of the bottom-plate parasitic and a common-mode step stays common mode} 1790 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1540 0 0 {name=COUT9 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 1510 0 1 {name=l157 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2100 1570 0 1 {name=l158 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2100 1510 0 1 {name=l157 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2100 1570 0 1 {name=l158 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=COUT10 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1730 0 1 {name=l159 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 1790 0 1 {name=l160 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 0 1730 0 1 {name=l159 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 0 1790 0 1 {name=l160 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1760 0 0 {name=COUT11 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 1730 0 1 {name=l161 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 420 1790 0 1 {name=l162 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 420 1730 0 1 {name=l161 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 420 1790 0 1 {name=l162 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1760 0 0 {name=COUT12 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 1730 0 1 {name=l163 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 840 1790 0 1 {name=l164 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 840 1730 0 1 {name=l163 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 840 1790 0 1 {name=l164 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1760 0 0 {name=COUT13 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 1730 0 1 {name=l165 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1260 1790 0 1 {name=l166 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1260 1730 0 1 {name=l165 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1260 1790 0 1 {name=l166 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1760 0 0 {name=COUT14 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1730 0 1 {name=l167 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1680 1790 0 1 {name=l168 sig_type=std_logic lab=outn}
-T {Output reset and ties to vcm in track} -400 860 0 0 0.3 0.3 {}
+C {lab_pin.sym} 1680 1730 0 1 {name=l167 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1680 1790 0 1 {name=l168 sig_type=std_logic lab=outp}
+T {Output reset and ties to vcm in track} -400 890 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1760 0 0 {name=MRESET L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1730 0 1 {name=l169 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2120 1790 0 1 {name=l170 sig_type=std_logic lab=outn}
@@ -304,7 +305,7 @@ C {lab_pin.sym} 440 2010 0 1 {name=l178 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 400 1980 0 0 {name=l179 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 440 1980 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {boosted tie, 5 kohm at 1.1 V and ss_cold} 530 2020 0 0 0.2 0.2 {}
-T {Power-down, output pull-downs delayed until the boosted phases have dropped} -400 980 0 0 0.3 0.3 {}
+T {Power-down, output pull-downs delayed until the boosted phases have dropped} -400 1010 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1980 0 0 {name=MPDINVP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1950 0 1 {name=l181 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 2010 0 1 {name=l182 sig_type=std_logic lab=powerdown}
