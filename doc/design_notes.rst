@@ -131,3 +131,109 @@ OTA currents against the first sizing            SFDR, dB  Noise, µV
 
 The OTA now runs at 1.25 times its first currents (150 µA tail, 75 µA in
 each output branch), the largest step that keeps the noise within 250 µV.
+
+Noise bench: capacitances read by instance name
+-----------------------------------------------
+The noise bench read the sampling capacitance and the summing-node parasitic
+from device parameters (``@c.xsampler.xcp1...``, ``@m.xsampler.xmbsp...``).
+Extraction renumbers the sampler's devices, so the bench could not run on the
+drawn core. It now takes both from the summing nodes in two AC runs at 1 MHz
+inside the same deck. With the outputs driven, no current enters a summing
+node, which gives Cp/C from ``v(xsampler.topp)`` and ``v(sump)``. With a
+current driven into each summing node, the same node equation gives C. Only
+nets that the layout labels are read. Against the old reads, on the schematic
+(``signoff sim signoff/dousamp.toml noise --corner tt`` and ``--corner
+ff_hot``):
+
+==================  ===================  ===================
+Figure              tt, old / new        ff_hot, old / new
+==================  ===================  ===================
+``c_sample_ff``     999.939 / 999.947    859.954 / 859.963
+``c_parasitic_ff``  294.259 / 294.100    303.611 / 303.517
+``sampled_uv``      113.140 / 113.132    124.741 / 124.735
+``total_uv``        222.347 / 222.343    242.762 / 242.759
+==================  ===================  ===================
+
+The electrical Cp is 0.05% lower because it includes the Miller part of the
+input pair's gate-drain overlap and leaves out nothing else. The bench also
+writes the integrated noise of every device and ``measure/noise.tcl`` prints
+it by group. The run fails when the groups do not add up to the total within
+1%.
+
+OTA: hold noise margin
+----------------------
+The OTA above left 3% between the hold noise and the specification's 250 µV,
+and the drawn core will add summing-node and output parasitics. The breakdown
+(``signoff sim signoff/dousamp.toml noise --corner ff_hot``, in µV) showed
+where the noise came from:
+
+================  ===========  ============
+Group             First OTA    Attempt 2
+================  ===========  ============
+input pair        66.8         57.8
+NMOS sinks        171.6        128.2
+top sources       77.2         63.0
+cascodes          55.6         54.4
+CMFB              6.7          6.8
+flip-around       19.0         17.9
+rest              0.1          0.1
+OTA term          208.3        164.6
+sampled term      124.7        130.2
+total             242.8        209.8
+================  ===========  ============
+
+The NMOS sinks carry twice the input pair's current, and the kit's NMOS has a
+thermal noise of about 2.3 (4kT gm) against 0.9 for its PMOS. The 64/1 input
+pair ran in strong inversion (gm/Id 7.8 at ``ff_hot``), so its gm was less
+than half that of the sinks. At a fixed hold time constant the OTA's noise
+power goes as the fold-node noise current over the square of (feedback factor
+x input gm). Each attempt therefore raised the input gm per unit of gate
+capacitance, raised every OTA current by 1.6 and grew the output capacitor
+with the gm. Higher sink overdrive was tried at block level and dropped,
+because a fold node high enough for it took the gain over the output swing
+below 66 dB at ``ss_hot``. An input pair at L=0.5 gave 183 µV at the same time
+constant but only 63 to 64 dB of gain, even with ``vcmi`` raised to 0.45 V.
+
+Attempt 1 took the input pair to 128/0.75 at 120 µA, the tail and top sources
+to 24 and 12 units at L=0.75, the fixed sinks to 17 units of 6/3 (so that
+their bias line still charges within precharge), the CMFB sinks to 6 units of
+4/2 with two flying capacitors a side, the NMOS and PMOS cascodes wider, and
+the output capacitor to 14 units (1.75 pF). Attempt 2 is attempt 1 with the
+tail, top sources, their diode and the replica back at L=0.5. In attempt 1
+their gate line was heavy enough that the top sources came up late after
+power-down, the outputs fell to ``vss`` under a boosted ``phi2b``, and
+``MFLYOUTN`` saw 2.47 V. Attempt 3 is attempt 2 with 16 output units (2 pF).
+
+Each attempt was judged by one run on the schematic netlists,
+``signoff sim signoff/dousamp.toml noise sfdr settle_high settle ota_dc loop
+wake function stress -j 2 --samples 0 --out build/attempts/aN`` with N the
+attempt, which runs each bench at every corner of its rows. Worst figures and
+their corners:
+
+==================  ==============  ==============  ==============  ==============
+Row                 First OTA       Attempt 1       Attempt 2       Attempt 3
+==================  ==============  ==============  ==============  ==============
+noise, µV           242.8 ff_hot    210.7 ff_hot    209.8 ff_hot    202.9 ff_hot
+sfdr, dB            75.05 ss_hot    85.73 ss_hot    88.31 ss_cold   80.92 ss_hot
+power, mW           0.659 tt        0.969 tt        0.947 tt        0.947 tt
+ota_gain, dB        66.67 ss_hot    67.12 ff_hot    66.79 ff_hot    66.79 ff_hot
+pm, deg             82.2 ff_hot     81.4 ff_hot     80.9 ff_hot     81.7 ff_hot
+pm_cm, deg          70.9 ss_cold    74.5 ss_cold    75.7 ss_cold    75.7 ss_cold
+settle_low, mV      0.018 ss_hot    0.0082 ff_hot   0.0081 ff_hot   0.0138 ss_hot
+settle_high, mV     0.954 ss_hot    0.217 ss_hot    0.229 ss_hot    0.519 ss_hot
+function, mV        1.366 ss_hot    0.996 ss_hot    0.995 ss_hot    1.107 ss_hot
+wake, ns            397.1           497.1 tt        397.1           397.1
+stress_pair, V      2.070 ff_hot    2.465 ff_hot    2.070 ff_hot    2.070 ff_hot
+stress_junction, V  0.255 ff_hot    0.203 ff_hot    0.231 ff_hot    0.231 ff_hot
+==================  ==============  ==============  ==============  ==============
+
+The first column comes from the whole run recorded in the README, except
+``settle_high`` (``signoff sim signoff/dousamp.toml settle_high --corner
+ss_hot``) and noise (``signoff sim signoff/dousamp.toml noise --corner
+ff_hot``), run on the same sources. Attempt 1 missed ``stress_pair`` and the
+``wake_400`` stretch figure (497.1 ns at ``tt`` and ``ss_hot``). Attempt 3
+lowered the noise by 7 µV but doubled the end-of-hold error at 10 MS/s and
+lost 7 dB of SFDR at ``ss_hot``. Attempt 2 is kept: 209.8 µV at ``ff_hot``,
+within the 225 µV aimed at, with a ``settle_high`` error of 0.23 mV against
+the 0.78 mV step of the 10-bit converter that follows. The mismatch rows ran
+only in the whole run that follows the final change.
