@@ -83,8 +83,9 @@ test is not built, and the item stands in ``signoff/pending``.
        kT(C + Cp)/C² on each side, 122 µV at ``ff_hot`` where the MIM is 11%
        low.
      - risks
-     - The noise bench adds 2kT(C + Cp)/C² from the corner's C and the
-       schematic's Cp. The OTA term is budgeted at 165 µV.
+     - The noise bench adds 2kT(C + Cp)/C², with the corner's C and Cp
+       measured on the summing nodes, so the drawn core's parasitics count
+       too. The OTA term is budgeted at 165 µV.
      - ``noise`` at every corner.
    * - R9
      - The transient budget gave about 50 minutes of CI on 2 cores, and the
