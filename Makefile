@@ -48,7 +48,7 @@ layout-png: build/layout/sampler.gds
 test:
 	tclsh tests/all.tcl
 
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) sfdr --corner tt --samples 0
 
 check: schematics netlists layout test
@@ -57,7 +57,7 @@ check: schematics netlists layout test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-accuracy: netlists
+accuracy: netlists layout
 	signoff sim $(CONFIG) sfdr --corner tt --samples 0
 	signoff sim $(CONFIG) sfdr_fine --corner tt
 	tclsh measure/agree.tcl sfdr_db 1.0 \
@@ -68,7 +68,7 @@ accuracy: netlists
 CROSSING_CORNERS := ff_hot_lowv,ff_cold ss_cold_lowrc,ss_hot_lowrc ff_hot_highrc,ff_cold_highrc
 CROSSING_BENCHES := biasrun clocks switches ota_dc loop
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@cat $(CONFIG) benches/crossings.toml > build/crossings/dousamp.toml
 	@status=0; \

@@ -237,3 +237,62 @@ lost 7 dB of SFDR at ``ss_hot``. Attempt 2 is kept: 209.8 µV at ``ff_hot``,
 within the 225 µV aimed at, with a ``settle_high`` error of 0.23 mV against
 the 0.78 mV step of the 10-bit converter that follows. The mismatch rows ran
 only in the whole run that follows the final change.
+
+Sampler: SFDR lower on the extracted core
+-----------------------------------------
+With the drawn sampler in place of its schematic, and the first OTA, SFDR fell
+from 89.8 to 83.5 dB at ``tt`` and from 75.05 to 69.4 dB at ``ss_hot``
+(``signoff sim signoff/dousamp.toml sfdr --corner tt,ss_hot --samples 0``).
+HD3 sets both, so the hold settles less far. The extraction adds about 20 fF
+from each summing node to ``vss``, 20 fF between the summing nodes and 34 fF
+between the input-side plates, which lower the feedback factor and load the
+outputs. A first array routing gave 63 fF between the summing nodes; routing
+the top-plate strips in channels between the columns brought it to 20 fF. The
+OTA of the noise attempts settles faster, and the whole run on the extracted
+core (``signoff run signoff/dousamp.toml``) gives 84.06 dB at ``ss_hot`` and
+207.5 µV of noise at ``ff_hot``.
+
+OTA: gain below 66 dB, fast and hot at 1.62 V
+---------------------------------------------
+``make crossings`` found the OTA's lowest gain over the output swing at
+65.45 dB with fast transistors at 85 °C and 1.62 V, against the plan's 66 dB.
+The gain is low over the whole swing there (67.2 dB at the centre). At a
+1.1 V output the fold node sees 43 µS from the input pair and 23 µS from the
+sinks, and the top sources at L = 0.5 give 32 µS, which sets about 1.6 MΩ of
+output resistance. Block runs of ``ota_dc`` at that crossing, on copies of
+the netlist:
+
+==========================================================  ============
+Change                                                      Lowest gain
+==========================================================  ============
+none                                                        65.38 dB
+PMOS cascodes 480/1.5                                       66.13 dB
+NMOS cascodes 200/2                                         65.51 dB
+both cascodes                                               66.26 dB
+both cascodes, input pair 145/0.85                          67.16 dB
+NMOS cascodes, input pair 145/0.85                          66.34 dB
+both cascodes, top sources, tail and their diode at L=0.6   66.44 dB
+NMOS cascode diode 1.3 wide, to lower the fold nodes        65.62 dB
+==========================================================  ============
+
+The fourth change from the bottom was taken to a whole run (``signoff run
+signoff/dousamp.toml -j 7``). It missed ``stress_pair`` (2.214 V at
+``ff_hot``) and the ``wake_400`` stretch figure (697.1 ns at ``ss_cold``),
+because the larger cascode gates load their bias lines, which then come up
+late after power-down, as the heavier ``ibias_p1`` line did in the first noise
+attempt. Its noise was 220.3 µV. It was not kept. The case stands as the own
+row ``ota_gain_lowv`` in ``signoff/pending``. SFDR at that crossing is
+87.7 dB on the extracted core (``signoff sim signoff/dousamp.toml sfdr
+--corner ff_hot --at vdd=1.62 --samples 0``), so the shortfall does not show
+at the output.
+
+Over-voltage with fast transistors at -40 °C
+--------------------------------------------
+The ``stress`` bench at the crossing of fast transistors, -40 °C and 1.98 V
+(``signoff sim build/crossings/dousamp.toml stress --corner ff_cold``) gives
+2.1227 V on the input switches' hold-release PMOS (``MIinp``), whose hold node
+is kicked below ``vss``, and 0.334 V of forward bias on the OTA's NMOS sink
+drain (``MSINKN``) at power-down. At ``ff_hot`` the same bench gives 2.074 V
+and 0.259 V. The kicks grow at low temperature, where the switches are faster.
+These are not mended yet. The cases stand as the own rows
+``stress_pair_cold`` and ``stress_junction_cold`` in ``signoff/pending``.

@@ -137,3 +137,111 @@ test is not built, and the item stands in ``signoff/pending``.
      - The routed sequencer's sleep current at the fast corner is to be added
        to ``pd.idd_ua``.
      - Not yet covered: the sequencer is not built.
+
+Review of the first whole circuit
+---------------------------------
+
+The landed circuit, on schematic netlists with every transistor row met, was
+read as at a design review, and the plan for the drawn core, the model and the
+sequencer was read after it. D1 to D6 are the findings on the circuit, E1 to
+E5 those on the plan. "The whole run" below is ``signoff run
+signoff/dousamp.toml`` on the tree that carries this file, with the sampler
+extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``noise`` was 242.8 µV at ``ff_hot`` against 250 µV, a 3% margin, and
+       any added summing-node or output parasitic, such as the drawn core's,
+       could tip it.
+     - risks
+     - The noise bench prints its OTA term by device group. The NMOS sinks
+       gave most of it, so the OTA runs at 1.6 times its current, with a
+       128/0.75 input pair and a 1.75 pF output capacitor. Three attempts are
+       in the design notes.
+     - ``noise`` at every corner, with its groups: 207.5 µV at ``ff_hot`` in
+       the whole run, within the 225 µV aimed at.
+   * - D2
+     - All nine output capacitor units had ``outn`` on the bottom plate, so a
+       drawn OTA would load only ``outn`` with the plate parasitic.
+     - remark
+     - Two groups of seven units with opposite plates.
+     - ``sfdr`` and ``function`` at every corner. The OTA is still a
+       schematic, whose MIM model has no plate parasitic, so no run shows the
+       balance yet.
+   * - D3
+     - ``benches/switches.sp`` repeated the same measurement lines for every
+       instance and side, some 300 of its 471 lines.
+     - remark
+     - Loops over instances, sides and switches.
+     - ``signoff sim signoff/dousamp.toml switches --corner
+       tt,ss_cold,ss_hot --samples 0`` before and after gave identical
+       figures.
+   * - D4
+     - ``noise`` and ``loop`` read capacitances and devices by instance name,
+       which the extracted sampler renumbers.
+     - blocks
+     - ``noise`` measures C and Cp with two AC runs on the summing nodes. Both
+       decks read only labelled nets of the sampler.
+     - ``noise`` and ``loop`` at every corner in the whole run, on the
+       extracted core.
+   * - D5
+     - A full-scale step at 10 MS/s on the full range left 0.95 mV at the end
+       of hold at ``ss_hot``, against the 0.78 mV step of the converter that
+       follows, and no row judged it.
+     - risks
+     - The own figure ``settle_high``, printed at every corner, and the
+       noise attempts judged on it.
+     - ``settle_high`` in the whole run: 0.409 mV at ``ss_hot``.
+   * - D6
+     - ``wake`` reads 397.1 ns at every corner because the bench holds
+       precharge for three cycles, so the figure measures the bench.
+     - risks
+     - Runs of ``wake`` with one to four cycles of precharge, from which the
+       sequencer's counts are chosen.
+     - Not yet covered: the runs come with the sequencer.
+   * - E1
+     - The input and flip-around switches differ in size, so one switch
+       placed four times cannot match the schematic.
+     - blocks
+     - One Magic procedure draws a bootstrapped switch from its sizes and is
+       called twice for each pair, mirrored.
+     - ``signoff run signoff/sampler.toml``: LVS matches 98 devices and 14
+       ports.
+   * - E2
+     - With the precharge count one cycle above the shortest that settles, a
+       logic fault that releases precharge a cycle early still settles, and
+       the logic fault is never caught.
+     - blocks
+     - The sequencer bench compares its cycle counts with counts written
+       into the bench, and the model responds to ``enable`` and
+       ``precharge``.
+     - Not yet covered: the sequencer and the model are not built.
+   * - E3
+     - A noise deck that reads devices by name cannot run inside the model's
+       bench on the extracted core.
+     - risks
+     - C and Cp are measured electrically, so one deck runs on both netlists.
+     - ``noise`` on the extracted core in the whole run. Its use inside the
+       model's bench is not yet covered, as the model is not built.
+   * - E4
+     - A clock gate enabled by ``!sleep`` stops the clock before the
+       registers see ``sleep``, so the circuit stays awake.
+     - risks
+     - The gate closes from the registered power-down state, and reset is
+       asynchronous.
+     - Not yet covered: the sequencer is not built.
+   * - E5
+     - The flow's power report uses the typical library and reads the
+       sequencer's leakage about 3000 times low at 85 °C.
+     - risks
+     - The routed sequencer is simulated with the kit's cell netlists inside
+       ``pd`` at ``ff_hot``.
+     - Not yet covered: the sequencer is not built.

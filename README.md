@@ -37,49 +37,74 @@ so `outp - outn` equals the sampled `inp - inn`.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/dousamp.toml`
-(what `make check` runs), on the schematic netlists of the four leaves under the
-hand-written top, with no layout extracted. "Worst" is the worst value over the
-corners that the row names, and "corner" is where it was seen. Nothing here is
-signed off: that run ends in `SIGNOFF OPEN`, because the model and sequencer rows
-are not built yet (see `signoff/pending`).
+The figures below come from one run of `signoff run signoff/dousamp.toml` (what
+`make check` runs) on this tree. Every whole-circuit bench simulates the sampler
+as extracted from its drawn layout (`layout/sampler.tcl`, capacitance only),
+under the hand-written top with the schematic netlists of `bias`, `clockgen` and
+`ota`. That run's notes name those three leaves as the cells simulated from
+their schematics. Its table marks every whole-circuit row "on the schematic",
+since not every leaf is drawn. The Netlist column below says which netlist each
+figure comes from. "Worst" is the worst value over the corners that the row
+names, and "corner" is where it was seen.
+
+Nothing here is signed off. The run ends in `SIGNOFF OPEN`, because the model
+and sequencer rows are not built yet and three own rows miss at the crossing
+corners (see `signoff/pending` and `doc/crossings.rst`).
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| `function_tt`, held output against sampled input | at most 5 mV | 0.638 mV | tt | schematic |
-| `function`, the same at every corner | at most 5 mV | 1.366 mV | ss_hot | schematic |
-| `sfdr`, 10 MS/s, input at 31/64 fs, 64 points | at least 62 dB | 75.05 dB | ss_hot | schematic (the row asks for the extracted core, not drawn yet) |
-| `sfdr_mismatch`, 8 fixed-seed samples | at least 62 dB | 87.00 dB | tt, sample 2 | schematic |
-| `sfdr_68`, stretch | at least 68 dB | 89.78 dB | tt | schematic |
-| `power` at 10 MS/s | at most 1.2 mW | 0.659 mW | tt | schematic |
-| `noise`, held differential output noise at 85 °C | at most 250 µV | 242.8 µV | ff_hot | schematic |
-| `pm`, differential hold loop, both ranges | at least 55° | 82.2° | ff_hot, 10 MS/s range | schematic |
-| `pm_cm`, common-mode loop, both ranges | at least 45° | 70.9° | ss_cold, 2.5 MS/s range | schematic |
-| `settle_low`, 0.8 V step at 2.5 MS/s, low range | at most 0.5 mV | 0.018 mV | ss_hot | schematic |
-| `wake`, release to first sample within 1 mV | at most 1000 ns | 397.1 ns | every corner | schematic, enable from the bench |
-| `wake_400`, stretch | at most 400 ns | 397.1 ns | every corner | schematic, enable from the bench |
-| `pd_current`, power-down supply current | at most 2 µA | 0.183 µA | ff_hot | schematic, sequencer share not added |
-| `startup`, 1 µs supply ramp to first good sample | at most 2000 ns | 409.1 ns | every corner | schematic, enable from the bench |
-| `switch_input` (own row), bootstrapped input switch | at most 150 Ω | 98.0 Ω | ss_hot | schematic |
-| `switch_flip` (own row), bootstrapped flip-around switch | at most 500 Ω | 268.1 Ω | ss_hot | schematic |
-| `ota_gain` (own row), OTA DC gain over ±0.2 V | at least 66 dB | 66.67 dB | ss_hot | schematic |
+| `function_tt`, held output against sampled input | at most 5 mV | 0.581 mV | tt | extracted core |
+| `function`, the same at every corner | at most 5 mV | 1.090 mV | ss_hot | extracted core |
+| `sfdr`, 10 MS/s, input at 31/64 fs, 64 points | at least 62 dB | 84.06 dB | ss_hot | extracted core |
+| `sfdr_mismatch`, 8 fixed-seed samples | at least 62 dB | 92.78 dB | tt, sample 4 | extracted core |
+| `sfdr_68`, stretch | at least 68 dB | 98.75 dB | tt | extracted core |
+| `power` at 10 MS/s | at most 1.2 mW | 0.963 mW | tt | extracted core |
+| `noise`, held differential output noise at 85 °C (estimate) | at most 250 µV | 207.5 µV | ff_hot | extracted core in the hold loop |
+| `pm`, differential hold loop, both ranges | at least 55° | 81.6° | ff_hot, 2.5 MS/s range | extracted core in the hold loop |
+| `pm_cm`, common-mode loop, both ranges | at least 45° | 77.0° | ss_cold, 10 MS/s range | extracted core in the hold loop |
+| `settle_low`, 0.8 V step at 2.5 MS/s, low range | at most 0.5 mV | 0.0097 mV | ss_hot | extracted core |
+| `wake`, release to first sample within 1 mV | at most 1000 ns | 397.1 ns | every corner | extracted core, enable from the bench |
+| `wake_400`, stretch | at most 400 ns | 397.1 ns | every corner | extracted core, enable from the bench |
+| `pd_current`, power-down supply current | at most 2 µA | 0.183 µA | ff_hot | extracted core, sequencer share not added |
+| `startup`, 1 µs supply ramp to first good sample | at most 2000 ns | 409.1 ns | every corner | extracted core, enable from the bench |
+| `settle_high` (own, no limit), 0.8 V step at 10 MS/s, full range | printed only | 0.409 mV | ss_hot | extracted core |
+| `switch_input` (own row), bootstrapped input switch | at most 150 Ω | 97.0 Ω | ss_hot | extracted core |
+| `switch_flip` (own row), bootstrapped flip-around switch | at most 500 Ω | 266.4 Ω | ss_hot | extracted core |
+| `ota_gain` (own row), OTA DC gain over ±0.2 V | at least 66 dB | 66.79 dB | ff_hot | schematic |
+| `ota_gain_lowv` (own row), the same at 1.62 V | at least 66 dB | 65.45 dB, missed | ff_hot at 1.62 V | schematic |
 | `clock_gap` (own row), phi1 to phi2 non-overlap | at least 0.5 ns | 0.664 ns | ff_hot | schematic |
 | `clock_lead` (own row), phi1e ahead of phi1 | at least 0.3 ns | 0.356 ns | ff_hot | schematic |
-| `stress_pair` (own row), largest pair voltage | at most 2.08 V | 2.070 V | ff_hot, 1.98 V + 5% | schematic |
-| `stress_junction` (own row), largest forward bias | at most 0.3 V | 0.255 V | ff_hot, 1.98 V + 5% | schematic |
+| `stress_pair` (own row), largest pair voltage | at most 2.08 V | 2.074 V | ff_hot (1.98 V) | extracted core |
+| `stress_junction` (own row), largest forward bias | at most 0.3 V | 0.259 V | ff_hot (1.98 V) | extracted core |
+| `stress_pair_cold` (own row), the same at -40 °C | at most 2.08 V | 2.123 V, missed | ff_hot at -40 °C | extracted core |
+| `stress_junction_cold` (own row), the same at -40 °C | at most 0.3 V | 0.334 V, missed | ff_hot at -40 °C | extracted core |
 | `model_sfdr`, `logic_*` | see the specification | not measured | | model and sequencer not built |
 
-The planted fault `crossed_flip_outputs` is caught by `function_tt` in the same run.
+`settle_high` is printed because the 10-bit converter that follows has a 0.78 mV
+step. The `sfdr` bench also prints the second and third harmonics in dBc. Over
+the eight mismatch samples at `tt` the worst `hd2_db` is -104.3 dBc (sample 3),
+and `hd3_db` ranges from -102.0 to -92.8 dBc. The planted fault
+`crossed_flip_outputs` is caught by `function_tt` in the same run.
+
+The drawn core is judged on its own by `signoff run signoff/sampler.toml`, which
+ends in `SIGNOFF PASS`. KLayout and Magic find no DRC error, LVS matches 98
+devices and 14 ports, the cell is 198.0 by 104.5 µm, and `switch_input` on the
+extracted core is 64.1 Ω at `tt`, 70.1 Ω at `ss_cold`, 97.0 Ω at `ss_hot` and
+60.8 Ω at `ff_hot`. The planted layout fault `unit_to_other_side` fails LVS
+there.
+
+![Sampler layout](doc/sampler_layout.png)
 
 ## Using it
 
-You need the tools of the machine's kit image: ngspice 45, xschem, the SKY130
-kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff`
-is not part of this repository, but the project cannot be signed off without it.
-Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the tools of the machine's kit image: ngspice 45, xschem, Magic,
+Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. `signoff` is not part of this repository, but the
+project cannot be signed off without it. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`.
 
-Run the main job, the `sfdr` bench at the typical corner, on the schematic:
+Run the main job, the `sfdr` bench at the typical corner, on the extracted core:
 
     make sim
 
@@ -87,24 +112,36 @@ Build everything and pass the tests, which is what CI runs:
 
     make check
 
-CI (`.ci/run`, which runs `make check`) took 415 s on this machine's 8 cores,
-from a clean clone with an empty `HOME`, and ended in `SIGNOFF OPEN` with the
-same figures as the table above.
+CI (`.ci/run`, which runs `make check`) took CI_SECONDS s on this machine's 8 cores,
+from a clean clone with an empty `HOME`, and ended in `SIGNOFF OPEN` for
+`signoff/dousamp.toml` and `SIGNOFF PASS` for `signoff/sampler.toml`, with the
+same figures as the tables above.
 
-`make check` draws and netlists the leaves, runs the Tcl measurement tests, runs
-`signoff run signoff/dousamp.toml` over every corner, and prints the open items.
-`make accuracy` reruns the `sfdr` bench at `reltol` 1e-5 with a 10 ps step; its
-last result (0.714 dB from the normal run at `tt`) is in the notes on transient
-accuracy under `doc/`.
+`make check` draws and netlists the leaves, draws the sampler layout, runs the
+Tcl measurement tests, runs `signoff run` on `signoff/dousamp.toml` over every
+corner and on `signoff/sampler.toml`, and prints the open items. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | Draws the sampler in Magic from `layout/sampler.tcl` into `build/layout/sampler.gds` |
+| `make layout-png` | Draws `doc/sampler_layout.png` from that GDS with KLayout (`layout/picture.py`) |
+| `make crossings` | Runs each block's shortest bench at the crossing corners of `benches/crossings.toml`; the results are in `doc/crossings.rst` |
+| `make accuracy` | Reruns the `sfdr` bench at `reltol` 1e-5 with a 10 ps step and compares it with the normal run |
+
+The last `make accuracy` result (0.714 dB from the normal run at `tt`, in the
+notes on transient accuracy under `doc/`) was made on the earlier schematic
+design with the first OTA. It has not been rerun on the extracted core and the
+present OTA.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf schematics (`bias`, `clockgen`, `sampler`, `ota`), drawn from the device lists in `xschem/draft/` by `xschem/draft/sch.tcl` |
-| `spice/dousamp.spice` | Top level, written by hand, with the estimated wire loads |
-| `benches/` | ngspice decks, one for each bench |
-| `measure/` | Tcl measurements: raw-file reader, sampling, spectra, settling, over-voltage |
+| `layout/` | The sampler core's Magic script and the script that draws its picture |
+| `spice/dousamp.spice` | Top level, written by hand, with the estimated wire loads of the routes between the leaves |
+| `benches/` | ngspice decks, one for each bench, and the crossing corners |
+| `measure/` | Tcl measurements: raw-file reader, sampling, spectra, settling, noise groups, over-voltage |
 | `tests/` | tcltest cases for the measurements, and the planted faults |
-| `signoff/` | The signoff configuration, the locked limits and the open items |
-| `doc/` | Design review and design notes |
+| `signoff/` | The two signoff configurations, the locked limits and the open items |
+| `doc/` | Design review, design notes, crossing runs, transient accuracy and the layout picture |
