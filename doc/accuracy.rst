@@ -12,8 +12,10 @@ Last run
 --------
 
 ``make accuracy`` at ``tt``, on the schematic netlists of the four leaves,
-nominal devices (``--samples 0``), with the OTA currents of the committed
-sources:
+nominal devices (``--samples 0``), with the first OTA (1.25 times its first
+sizing). The sampler has since been drawn and the OTA resized, and ``make
+accuracy`` has not been rerun on the extracted core and the present OTA, so
+this record speaks for the earlier design only:
 
 .. list-table::
    :header-rows: 1
