@@ -63,16 +63,7 @@ proc via4 {x y} {
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }
 
-# Make a kit device cell once and place copies of it
-proc device {type args} {
-    box values 0 0 0 0
-    set instance [magic::gencell_create $type sky130 [dict create {*}$args]]
-    set name [instance list celldef $instance]
-    select cell $instance
-    delete
-    return $name
-}
-
+# Place a kit cell by its origin
 proc place {cellname instance x y {mirror 0}} {
     set orient [expr {$mirror ? "h" : "0"}]
     getcell $cellname $orient child 0 0 parent [grid $x] [grid $y]
@@ -728,7 +719,7 @@ proc tab {i y from strip} {
 
 # Place the units inside a ring of dummies
 # The kit's cell has its capm centre 0.73 um west of its origin.
-set unit [device sky130_fd_pr__cap_mim_m3_1 w 5.44 l 5.44]
+set unit [bootswitch::generate sky130_fd_pr__cap_mim_m3_1 w 5.44 l 5.44]
 set count(p) 0
 set count(n) 0
 set count(dummy) 0
@@ -847,7 +838,7 @@ set switch_y -13.5
 set rail(vcmi) {-19.7 -19.1}
 set rail(phi1e) {-20.9 -20.3}
 set rail(vss) {-22.1 -21.5}
-set bottom_plate [device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 0]
+set bottom_plate [bootswitch::generate sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 0]
 foreach {name x} [list MBSP [expr {-$switch_x}] MBSN $switch_x] {
     set y $switch_y
     place $bottom_plate $name $x $y [expr {$x < 0}]
