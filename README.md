@@ -112,7 +112,7 @@ Build everything and pass the tests, which is what CI runs:
 
     make check
 
-CI (`.ci/run`, which runs `make check`) took 483 s on this machine's 8 cores,
+CI (`.ci/run`, which runs `make check`) took 502 s on this machine's 8 cores,
 from a clean clone with an empty `HOME`, and ended in `SIGNOFF OPEN` for
 `signoff/dousamp.toml` and `SIGNOFF PASS` for `signoff/sampler.toml`, with the
 same figures as the tables above.
