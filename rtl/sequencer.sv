@@ -1,0 +1,100 @@
+// Dousamp wake-up sequencer
+
+module sequencer #(
+    // counts in clk cycles, from the precharge-count wake runs
+    parameter int PRECHARGE_HIGH = 3,
+    parameter int SETTLE_HIGH = 2,
+    parameter int PRECHARGE_LOW = 2,
+    parameter int SETTLE_LOW = 2
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic sleep,
+    input  logic range,
+    output logic enable,
+    output logic precharge,
+    output logic ready
+);
+
+    localparam int WIDTH = 4;
+
+    typedef enum logic [1:0] {
+        ASLEEP,
+        PRECHARGING,
+        SETTLING,
+        RUNNING
+    } state_t;
+
+    state_t state;
+    logic asleep;
+    logic range_used;
+    logic [WIDTH-1:0] count;
+    logic [WIDTH-1:0] precharge_count;
+    logic [WIDTH-1:0] settle_count;
+    logic clock_on;
+    logic gated_clk;
+
+    // Close the gate only once the power-down state is registered, so the
+    // edge after sleep rises still reaches every register and clears it.
+    always_latch begin
+        if (!clk) clock_on = !(asleep && sleep);
+    end
+
+    assign gated_clk = clk && clock_on;
+
+    assign precharge_count = range_used ? WIDTH'(PRECHARGE_LOW) : WIDTH'(PRECHARGE_HIGH);
+    assign settle_count = range_used ? WIDTH'(SETTLE_LOW) : WIDTH'(SETTLE_HIGH);
+
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= ASLEEP;
+            asleep <= 1'b1;
+            range_used <= 1'b0;
+            count <= '0;
+            enable <= 1'b0;
+            precharge <= 1'b0;
+            ready <= 1'b0;
+        end else if (sleep) begin
+            state <= ASLEEP;
+            asleep <= 1'b1;
+            count <= '0;
+            enable <= 1'b0;
+            precharge <= 1'b0;
+            ready <= 1'b0;
+        end else if (state == ASLEEP || range != range_used) begin
+            // wake, or start over on a range change
+            state <= PRECHARGING;
+            asleep <= 1'b0;
+            range_used <= range;
+            count <= WIDTH'(1);
+            enable <= 1'b1;
+            precharge <= 1'b1;
+            ready <= 1'b0;
+        end else begin
+            case (state)
+                PRECHARGING: begin
+                    if (count == precharge_count) begin
+                        state <= SETTLING;
+                        count <= WIDTH'(1);
+                        precharge <= 1'b0;
+                    end else begin
+                        count <= count + WIDTH'(1);
+                    end
+                end
+                SETTLING: begin
+                    if (count == settle_count) begin
+                        state <= RUNNING;
+                        count <= '0;
+                        ready <= 1'b1;
+                    end else begin
+                        count <= count + WIDTH'(1);
+                    end
+                end
+                default: begin
+                    count <= '0;
+                end
+            endcase
+        end
+    end
+
+endmodule
