@@ -1,6 +1,7 @@
 Dousamp power-down supply current, clock and sine running
 .param range=0
 .include harness.spice
+.include drive.spice
 
 vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 49.8n 100n)
 ven en_b_src 0 {vdd}

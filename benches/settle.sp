@@ -1,6 +1,7 @@
 Dousamp settling of a 0.8 V differential step, 2.5 MS/s, low range
 .param range=1
 .include harness.spice
+.include drive.spice
 
 * 2.5 MHz clock, rising at 10 ns + k 400 ns; the hold after the rise at 4810 ns is stretched to 2 us
 vclk clk_src 0 pwl(0 0 10n 0 10.2n {vdd} 210n {vdd} 210.2n 0 410n 0 410.2n {vdd} 610n {vdd} 

@@ -1,6 +1,7 @@
 Dousamp settling of a 0.8 V differential step, 10 MS/s, full range
 .param range=0
 .include harness.spice
+.include drive.spice
 
 * 10 MHz clock, rising at 10 ns + k 100 ns; the hold after the rise at 1210 ns is stretched to 2 us
 vclk clk_src 0 pwl(0 0 10n 0 10.2n {vdd} 60n {vdd} 60.2n 0 110n 0 110.2n {vdd} 160n {vdd} 160.2n 0

@@ -1,5 +1,6 @@
 * SFDR stimulus at 10 MS/s, input at 31/64 fs
 .include harness.spice
+.include drive.spice
 
 * 10 MHz clock, rising at 10 ns + k 100 ns; high is track
 vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 49.8n 100n)

@@ -1,6 +1,7 @@
 Dousamp start-up from a supply ramp at 10 MS/s
 .param range=0
 .include harness.spice
+.include drive.spice
 .param vstart=0 tramp=1u
 
 * the supply ramps from 0 over 1 us; the clock and the controls follow it

@@ -1,6 +1,7 @@
 Dousamp wake-up from power-down at 10 MS/s
 .param range=0
 .include harness.spice
+.include drive.spice
 
 vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 49.8n 100n)
 

@@ -1,6 +1,7 @@
 Dousamp wake-up with a chosen precharge count at 2.5 MS/s on the low range
 .param range=1 cycles=3
 .include harness.spice
+.include drive.spice
 
 vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 199.8n 400n)
 
