@@ -8,7 +8,7 @@ foreach part {raw sample spectrum settle} {
 
 proc usage {} {
     puts stderr "usage: held.tcl sfdr|function|settle|wake RAW \[--skip N\] \[--count N\] \[--before SECONDS\]\
-        \[--release SECONDS\] \[--vcm VOLTS\] \[--vdd VOLTS\] \[--read SECONDS\] \[--final SECONDS\] \[--band VOLTS\]"
+        \[--release SECONDS\] \[--vcm VOLTS\] \[--vdd VOLTS\] \[--read SECONDS\] \[--final SECONDS\] \[--band VOLTS\] \[--spectrum FILE\]"
     exit 2
 }
 
@@ -16,14 +16,19 @@ proc usage {} {
 if {[llength $argv] < 2} usage
 lassign $argv mode path
 if {$mode ni {sfdr function settle wake}} usage
-set options [dict create --skip 8 --count 64 --before 1e-9 --release 0 --vcm 0.9 --vdd "" --read "" --final "" --band 1e-3]
+set options [dict create --skip 8 --count 64 --before 1e-9 --release 0 --vcm 0.9 --vdd "" --read "" --final "" --band 1e-3 --spectrum ""]
 foreach {key value} [lrange $argv 2 end] {
     if {![dict exists $options $key] || $value eq ""} usage
     dict set options $key $value
 }
 dict with options {}
-if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
-    set path [file join $env(SIGNOFF_DIR) $path]
+if {[info exists env(SIGNOFF_DIR)]} {
+    if {[file pathtype $path] eq "relative"} {
+        set path [file join $env(SIGNOFF_DIR) $path]
+    }
+    if {${--spectrum} ne "" && [file pathtype ${--spectrum}] eq "relative"} {
+        set --spectrum [file join $env(SIGNOFF_DIR) ${--spectrum}]
+    }
 }
 set vdd [dict get $options --vdd]
 if {$vdd eq "" && [info exists env(SIGNOFF_VDD)]} {
@@ -77,6 +82,18 @@ proc mean {times values start stop} {
     return [expr {$sum / ($stop - $start)}]
 }
 
+# Write each bin's level in dB against the tone, for the datasheet's plots.
+proc write_spectrum {path samples tone} {
+    set channel [open $path w]
+    puts $channel "# bin dBc"
+    set bin 0
+    foreach amplitude [spectrum::amplitudes $samples] {
+        puts $channel [format "%d %.3f" $bin [expr {20.0 * log10(max($amplitude, 1e-300) / $tone)}]]
+        incr bin
+    }
+    close $channel
+}
+
 proc need {edges count what} {
     if {[llength $edges] < $count} {
         error "only [llength $edges] $what after the release, $count needed"
@@ -97,7 +114,11 @@ if {[catch {
             # sample just before each rise, after the settling cycles
             need $edges [expr {${--skip} + ${--count}}] "clock rises"
             set instants [lmap edge [lrange $edges ${--skip} [expr {${--skip} + ${--count} - 1}]] {expr {$edge - ${--before}}}]
-            set result [spectrum::analyse [held $plot $instants]]
+            set samples [held $plot $instants]
+            set result [spectrum::analyse $samples]
+            if {${--spectrum} ne ""} {
+                write_spectrum ${--spectrum} $samples [dict get $result tone]
+            }
             puts "tone bin [dict get $result bin], [format %.4f [dict get $result tone]] V; largest spur in bin [dict get $result spur_bin]"
             set period [expr {[lindex $instants 1] - [lindex $instants 0]}]
             set current [mean [raw::vector $plot time] [raw::vector $plot i(vdd)] [expr {[lindex $instants 0] - $period}] [lindex $instants end]]

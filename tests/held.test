@@ -30,6 +30,16 @@ test held-sfdr {a held 0.4 V tone with a -70 dBc spur gives 70 dB} -body {
     list [format %.2f [dict get $figures sfdr_db]] [format %.4f [dict get $figures tone_v]]
 } -result {70.00 0.4000}
 
+test held-spectrum {the written spectrum has the tone at 0 dBc and the spur at -70 dBc} -body {
+    set path [bench_raw [file join [temporaryDirectory] spectrum.raw] 80 [sine_record -70]]
+    set table [file join [temporaryDirectory] spectrum.dat]
+    held sfdr $path --release 0 --skip 8 --count 64 --spectrum $table
+    set channel [open $table]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list [llength $lines] [lindex $lines 32] [lindex $lines 30]
+} -result {34 {31 0.000} {29 -70.000}}
+
 test held-power {a 1 mA supply current at 1.8 V is 1.8 mW} -body {
     set path [bench_raw [file join [temporaryDirectory] power.raw] 80 [sine_record -70] {} -1e-3]
     dict get [held sfdr $path --release 0 --skip 8 --count 64] power_mw
