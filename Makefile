@@ -8,6 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dousamp.toml
 
 .PHONY: all schematics netlists layout layout-png test sim check accuracy crossings clean
+.PHONY: rtl sequencer
 
 all: netlists
 
@@ -48,10 +49,19 @@ layout-png: build/layout/sampler.gds
 test:
 	tclsh tests/all.tcl
 
+# The co-simulated sequencer for the wake and startup decks; its timescale is in the command file.
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer.f
+	@mkdir -p build/rtl
+	@echo "compile sequencer"
+	@iverilog -g2012 -Wall -o $@ -c rtl/sequencer.f
+
+
 sim: netlists layout
 	signoff sim $(CONFIG) sfdr --corner tt --samples 0
 
-check: schematics netlists layout test
+check: schematics netlists layout rtl test
 	signoff run $(CONFIG)
 	signoff run signoff/sampler.toml
 	@echo "open items (signoff/pending):"

@@ -1,0 +1,2 @@
++timescale+1ns/1ps
+rtl/sequencer.sv
