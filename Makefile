@@ -8,6 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dousamp.toml
 
 .PHONY: all schematics netlists layout layout-png test sim check accuracy crossings clean
+.PHONY: wake-counts conditions plots
 
 all: netlists
 
@@ -80,6 +81,29 @@ crossings: netlists layout
 	  done; \
 	done > build/crossings/crossings.log 2>&1; \
 	cat build/crossings/crossings.log; exit $$status
+
+# Run wake with one to four cycles of precharge on each range, for the sequencer's counts.
+WAKE_COUNT_CORNERS := ss_cold,ss_hot,ff_hot
+
+wake-counts: netlists layout
+	signoff sim $(CONFIG) wake_counts --corner $(WAKE_COUNT_CORNERS) --samples 0 --at cycles=1,2,3,4 -j 2 --out build/wakecounts/high
+	signoff sim $(CONFIG) wake_counts_low --corner $(WAKE_COUNT_CORNERS) --samples 0 --at cycles=1,2,3,4 -j 2 --out build/wakecounts/low
+
+# Run sfdr at the slowest corner over the clock's duty cycle, the reference current and the input common mode.
+CONDITION_CORNER := ss_hot
+
+conditions: netlists layout
+	signoff sim $(CONFIG) sfdr --corner $(CONDITION_CORNER) --samples 0 --at duty=0.4,0.6 -j 2 --out build/conditions/duty
+	signoff sim $(CONFIG) sfdr --corner $(CONDITION_CORNER) --samples 0 --at irefdc=9e-6,11e-6 -j 2 --out build/conditions/iref
+	signoff sim $(CONFIG) sfdr --corner $(CONDITION_CORNER) --samples 0 --at vicm=0.8,1.0 -j 2 --out build/conditions/vicm
+
+# Draw the datasheet's plots from the last make check run at tt.
+PLOT_RUN := build/signoff/dousamp
+
+plots: layout-png
+	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is missing (Debian package gnuplot-nox)"; exit 1; }
+	tclsh doc/plots/tables.tcl $(PLOT_RUN) build/plots
+	gnuplot -e "tables='build/plots'; out='doc'" doc/plots/plots.gp
 
 clean:
 	rm -rf build spec

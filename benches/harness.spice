@@ -2,10 +2,10 @@
 .include ../spice/dousamp.spice
 
 * supply, reference current and common mode; the supply can ramp from vstart over tramp
-.param vstart=1 tramp=1n
+.param vstart=1 tramp=1n irefdc=10u
 vdd vdd 0 pwl(0 {vdd*vstart} {tramp} {vdd})
 vss vss 0 0
-iref 0 iref 10u
+iref 0 iref {irefdc}
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 1k
 vrange range_src 0 {range*vdd}
