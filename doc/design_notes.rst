@@ -296,3 +296,36 @@ drain (``MSINKN``) at power-down. At ``ff_hot`` the same bench gives 2.074 V
 and 0.259 V. The kicks grow at low temperature, where the switches are faster.
 These are not mended yet. The cases stand as the own rows
 ``stress_pair_cold`` and ``stress_junction_cold`` in ``signoff/pending``.
+
+Sequencer: precharge counts from the wake runs
+----------------------------------------------
+The precharge count was first set from the bench, which held precharge for
+three cycles, so ``wake`` measured the bench rather than the circuit. The
+counts now come from ``make wake-counts``, which runs ``wake_counts`` (10 MS/s)
+and ``wake_counts_low`` (2.5 MS/s) with one to four cycles of precharge at
+``ss_cold``, ``ss_hot`` and ``ff_hot`` on the extracted core. Each run releases
+power-down just after a rising edge and prints the time from the release to
+the first sample that stays within 1 mV of its steady value.
+
+=========  =====  ==========  ==========  ==========
+Range      Cycles ``ss_cold`` ``ss_hot``  ``ff_hot``
+=========  =====  ==========  ==========  ==========
+10 MS/s    1      397.1 ns    397.1 ns    397.1 ns
+10 MS/s    2      397.1 ns    397.1 ns    397.1 ns
+10 MS/s    3      397.1 ns    397.1 ns    397.1 ns
+10 MS/s    4      497.1 ns    497.1 ns    497.1 ns
+2.5 MS/s   1      1197.1 ns   1197.1 ns   1197.1 ns
+2.5 MS/s   2      1197.1 ns   1197.1 ns   1197.1 ns
+2.5 MS/s   3      1597.1 ns   1597.1 ns   1597.1 ns
+2.5 MS/s   4      1997.1 ns   1997.1 ns   1997.1 ns
+=========  =====  ==========  ==========  ==========
+
+On the full bias the bias lines and the common-mode loop need about four
+cycles after the release whatever the precharge, so one or two cycles of
+precharge leave the first samples after it outside the band. Three cycles is
+the shortest count whose first sample after precharge is within 1 mV at every
+corner, and two cycles on the low range. The sequencer holds precharge for one
+cycle more, four and three, and raises ``ready`` one cycle after precharge
+falls, once the first settled sample has been held. The co-simulated ``wake``
+is one cycle longer than the bench's, because ``enable`` is registered on the
+first edge after ``sleep`` falls.

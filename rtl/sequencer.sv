@@ -1,11 +1,12 @@
 // Dousamp wake-up sequencer
 
 module sequencer #(
-    // counts in clk cycles, from the precharge-count wake runs
-    parameter int PRECHARGE_HIGH = 3,
-    parameter int SETTLE_HIGH = 2,
-    parameter int PRECHARGE_LOW = 2,
-    parameter int SETTLE_LOW = 2
+    // Counts in clk cycles, one above the shortest precharge whose first
+    // sample settles at the worst corner of the wake-count runs
+    parameter int PRECHARGE_HIGH = 4,
+    parameter int SETTLE_HIGH = 1,
+    parameter int PRECHARGE_LOW = 3,
+    parameter int SETTLE_LOW = 1
 ) (
     input  logic clk,
     input  logic rst_n,
