@@ -320,9 +320,9 @@ Range      Cycles ``ss_cold`` ``ss_hot``  ``ff_hot``
 2.5 MS/s   4      1997.1 ns   1997.1 ns   1997.1 ns
 =========  =====  ==========  ==========  ==========
 
-On the full bias the bias lines and the common-mode loop need about four
-cycles after the release whatever the precharge, so one or two cycles of
-precharge leave the first samples after it outside the band. Three cycles is
+On the full bias the first settled sample comes four cycles after the release
+with any precharge up to three cycles, so one or two cycles of precharge leave
+the first samples after it outside the band. Three cycles is
 the shortest count whose first sample after precharge is within 1 mV at every
 corner, and two cycles on the low range. The sequencer holds precharge for one
 cycle more, four and three, and raises ``ready`` one cycle after precharge
