@@ -82,18 +82,6 @@ proc mean {times values start stop} {
     return [expr {$sum / ($stop - $start)}]
 }
 
-# Write each bin's level in dB against the tone, for the datasheet's plots.
-proc write_spectrum {path samples tone} {
-    set channel [open $path w]
-    puts $channel "# bin dBc"
-    set bin 0
-    foreach amplitude [spectrum::amplitudes $samples] {
-        puts $channel [format "%d %.3f" $bin [expr {20.0 * log10(max($amplitude, 1e-300) / $tone)}]]
-        incr bin
-    }
-    close $channel
-}
-
 proc need {edges count what} {
     if {[llength $edges] < $count} {
         error "only [llength $edges] $what after the release, $count needed"
@@ -117,7 +105,7 @@ if {[catch {
             set samples [held $plot $instants]
             set result [spectrum::analyse $samples]
             if {${--spectrum} ne ""} {
-                write_spectrum ${--spectrum} $samples [dict get $result tone]
+                spectrum::write ${--spectrum} $samples [dict get $result tone]
             }
             puts "tone bin [dict get $result bin], [format %.4f [dict get $result tone]] V; largest spur in bin [dict get $result spur_bin]"
             set period [expr {[lindex $instants 1] - [lindex $instants 0]}]

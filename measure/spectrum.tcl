@@ -160,3 +160,39 @@ proc spectrum::harmonic {count bin order} {
     }
     return $folded
 }
+
+# Write each bin's level in dB against the tone as a "bin dBc" table, for the datasheet's plots.
+proc spectrum::write {path samples tone} {
+    set channel [open $path w]
+    puts $channel "# bin dBc"
+    set bin 0
+    foreach amplitude [amplitudes $samples] {
+        puts $channel [format "%d %.3f" $bin [expr {20.0 * log10(max($amplitude, 1e-300) / $tone)}]]
+        incr bin
+    }
+    close $channel
+}
+
+# Read a record written one sample a line; a blank or unreadable line fails.
+proc spectrum::load {path} {
+    if {![file readable $path]} {
+        error "spectrum: record $path is missing or unreadable"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result {}
+    set number 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr number
+        set value [string trim $line]
+        if {![string is double -strict $value]} {
+            error "spectrum: line $number of $path is not a number: '$line'"
+        }
+        lappend result $value
+    }
+    if {[llength $result] == 0} {
+        error "spectrum: record $path holds no sample"
+    }
+    return $result
+}
