@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dousamp.toml
 
 .PHONY: all schematics netlists layout layout-png test sim check accuracy crossings clean
-.PHONY: wake-counts conditions plots rtl
+.PHONY: wake-counts conditions plots rtl sequencer
 
 all: netlists
 
@@ -57,6 +57,9 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer.f
 	@echo "compile sequencer"
 	@iverilog -g2012 -Wall -o $@ -c rtl/sequencer.f
 
+# Run the sequencer's testbench with the model and its reset test, as the sequencer bench does.
+sequencer:
+	tclsh tb/sequencer.tcl
 
 sim: netlists layout
 	signoff sim $(CONFIG) sfdr --corner tt --samples 0

@@ -44,7 +44,9 @@ test is not built, and the item stands in ``signoff/pending``.
        after ``rst_n`` with ``sleep`` already high and stays at about 420 µA.
      - blocks
      - ``sleep`` acts as a level and clears the counters, at reset too.
-     - Not yet covered: the sequencer is not built.
+     - Bench ``sequencer`` (row ``logic_bench``): reset with ``sleep`` high,
+       ``sleep`` raised after each edge of both counts, and range changes
+       while running.
    * - R4
      - A rule of ``vdd`` + 10% on every terminal pair forbids the bootstrapped
        switch itself, and a boosted PMOS with its n-well on ``vdd`` would
@@ -223,7 +225,8 @@ extracted from its layout.
      - The sequencer bench compares its cycle counts with counts written
        into the bench, and the model responds to ``enable`` and
        ``precharge``.
-     - Not yet covered: the sequencer and the model are not built.
+     - The fault ``precharge_early`` on ``logic_bench``: the bench's counts
+       fail while the model's first sample at ``ready`` still settles.
    * - E3
      - A noise deck that reads devices by name cannot run inside the model's
        bench on the extracted core.
@@ -237,7 +240,9 @@ extracted from its layout.
      - risks
      - The gate closes from the registered power-down state, and reset is
        asynchronous.
-     - Not yet covered: the sequencer is not built.
+     - Bench ``sequencer``: exactly one edge passes the gate after ``sleep``
+       rises and none after reset in sleep (``logic_bench``), and the Icarus
+       reset test finds no unknown output (``logic_reset``).
    * - E5
      - The flow's power report uses the typical library and reads the
        sequencer's leakage about 3000 times low at 85 °C.
