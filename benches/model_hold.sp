@@ -28,8 +28,8 @@ vinn inn_src 0 pwl(0 0.9 1320n 0.9 1321n 0.875 1420n 0.875 1421n 0.950
 .options method=gear maxord=2
 .tran 0.1n 2.92u 0 0.5n
 .control
-save v(clk) v(outp) v(outn) v(xdut.phi1e) v(xdut.phi2)
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.phi1e) v(xdut.phi2)
 run
-write model_hold.raw v(clk) v(outp) v(outn) v(xdut.phi1e) v(xdut.phi2)
+write model_hold.raw v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.phi1e) v(xdut.phi2)
 .endc
 .end

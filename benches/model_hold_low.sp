@@ -23,8 +23,8 @@ vinn inn_src 0 pwl(0 0.9 3620n 0.9 3621n 0.850 4020n 0.850 4021n 1.000
 .options method=gear maxord=2
 .tran 0.1n 6.82u 0 0.5n
 .control
-save v(clk) v(outp) v(outn) v(xdut.phi1e) v(xdut.phi2)
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.phi1e) v(xdut.phi2)
 run
-write model_hold_low.raw v(clk) v(outp) v(outn) v(xdut.phi1e) v(xdut.phi2)
+write model_hold_low.raw v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.phi1e) v(xdut.phi2)
 .endc
 .end

@@ -14,9 +14,9 @@ module dousamp_model (
 );
 
     localparam real BOLTZMANN = 1.380649e-23;
-    localparam real STEP_NS = 0.25;
+    localparam real STEP_NS = 1.0;
     localparam int MAX_LEVELS = 32;
-    localparam int ORDER = 5;
+    localparam int MAX_ORDER = 7;
 
     // Parameters from the +params file
     string path;
@@ -33,17 +33,18 @@ module dousamp_model (
     real ron_p[MAX_LEVELS];
     real ron_n[MAX_LEVELS];
 
-    // per range, 0 the 10 MS/s range (high), 1 the 2.5 MS/s range (low)
+    // Index 0 is the 10 MS/s range (range = 0), index 1 the 2.5 MS/s range
     real bias_start_ns[2];
     real sample_delay_ns[2];
     real hold_delay_ns[2];
     real hold_read_ns[2];
     real tau_ns[2];
     real slew_v_per_ns[2];
-    real hold_error[2][ORDER + 1];
+    int hold_order[2];
+    real hold_error[2][MAX_ORDER + 1];
     real ota_noise_v[2];
     real cm_offset[2];
-    real cm_start[2];
+    real cm_first[2];
     real cm_ratio[2];
 
     // Noise
@@ -53,9 +54,10 @@ module dousamp_model (
 
     // State
     real enable_time;
-    real cm_error;
+    logic released;
     logic tracking;
     logic holding;
+    real cm_decay;
     real plate_p;
     real plate_n;
     real last_inp;
@@ -65,7 +67,6 @@ module dousamp_model (
     real held_n;
     real hold_origin;
     real asymptote;
-    real differential;
 
     logic run;
     assign run = enable && !precharge;
@@ -109,6 +110,7 @@ module dousamp_model (
         source_ohm = lookup("source_ohm");
         c_sample = lookup("c_sample_f");
         c_parasitic = lookup("c_parasitic_f");
+        if (c_sample <= 0.0 || c_parasitic < 0.0) $fatal(1, "dousamp_model: capacitances must be positive");
         levels = int'(lookup("switch_levels"));
         if (levels < 2 || levels > MAX_LEVELS) $fatal(1, "dousamp_model: switch_levels %0d outside 2 to %0d", levels, MAX_LEVELS);
         for (int level = 0; level < levels; level++) begin
@@ -117,6 +119,8 @@ module dousamp_model (
             ron_n[level] = lookup($sformatf("ron_n_ohm_%0d", level + 1));
             if (level > 0 && switch_level[level] <= switch_level[level - 1])
                 $fatal(1, "dousamp_model: switch levels must rise");
+            if (ron_p[level] <= 0.0 || ron_n[level] <= 0.0)
+                $fatal(1, "dousamp_model: on-resistance at %f V is not positive", switch_level[level]);
         end
         for (int index = 0; index < 2; index++) begin
             bias_start_ns[index] = per_range(index, "bias_start_ns");
@@ -125,17 +129,24 @@ module dousamp_model (
             hold_read_ns[index] = per_range(index, "hold_read_ns");
             tau_ns[index] = per_range(index, "tau_ns");
             slew_v_per_ns[index] = per_range(index, "slew_v_per_ns");
-            for (int power = 0; power <= ORDER; power++)
+            if (tau_ns[index] <= 0.0 || slew_v_per_ns[index] <= 0.0)
+                $fatal(1, "dousamp_model: settling time constant and slew rate must be positive");
+            if (hold_delay_ns[index] < sample_delay_ns[index])
+                $fatal(1, "dousamp_model: the hold starts before the sampling instant");
+            hold_order[index] = int'(per_range(index, "hold_error_order"));
+            if (hold_order[index] < 0 || hold_order[index] > MAX_ORDER)
+                $fatal(1, "dousamp_model: hold_error_order %0d outside 0 to %0d", hold_order[index], MAX_ORDER);
+            for (int power = 0; power <= hold_order[index]; power++)
                 hold_error[index][power] = per_range(index, $sformatf("hold_error_c%0d", power));
             ota_noise_v[index] = per_range(index, "ota_noise_uv") * 1.0e-6;
             cm_offset[index] = per_range(index, "cm_offset_v");
-            cm_start[index] = per_range(index, "cm_start_v");
+            cm_first[index] = per_range(index, "cm_first_v");
             cm_ratio[index] = per_range(index, "cm_ratio");
         end
     endtask
 
     // Interpolate a side's on-resistance in the table, flat beyond its ends
-    function automatic real on_resistance(input logic side_n, input real level);
+    function real on_resistance(input logic side_n, input real level);
         int upper;
         real share;
         if (level <= switch_level[0]) return side_n ? ron_n[0] : ron_p[0];
@@ -148,14 +159,14 @@ module dousamp_model (
     endfunction
 
     // Follow an input ramp through a first-order lag, exact for a fixed time constant
-    function automatic real follow(input real plate, input real first, input real last, input real span, input real tau);
+    function real follow(input real plate, input real first, input real last, input real span, input real tau);
         real slope;
         slope = (last - first) / span;
         return last - tau * slope + (plate - first + tau * slope) * $exp(-span / tau);
     endfunction
 
-    // Differential output a time after the OTA starts from reset: slew, then settle
-    function automatic real settled(input real target, input real elapsed, input int index);
+    // Differential output a time after the OTA leaves reset: slew, then settle
+    function real settled(input real target, input real elapsed, input int index);
         real size;
         real knee;
         real ramp;
@@ -171,30 +182,31 @@ module dousamp_model (
     endfunction
 
     // Find the asymptote whose settling reaches the end-of-hold value at the measured read time
-    function automatic real target_for(input real final_value, input int index);
+    function real target_for(input real final_value, input int index);
         real target;
         target = final_value;
-        repeat (6) target = target + final_value - settled(target, hold_read_ns[index], index);
+        repeat (8) target = target + final_value - settled(target, hold_read_ns[index], index);
         return target;
     endfunction
 
-    function automatic real end_of_hold(input real level, input int index);
+    // End-of-hold output for a held level, gain compression included
+    function real end_of_hold(input real level, input int index);
         real result;
         result = 0.0;
-        for (int power = ORDER; power >= 0; power--) result = result * level + hold_error[index][power];
+        for (int power = hold_order[index]; power >= 0; power--) result = result * level + hold_error[index][power];
         return level + result;
     endfunction
 
-    function automatic real gaussian();
+    function real gaussian();
         return $dist_normal(seed, 0, 1000000) * 1.0e-6;
     endfunction
 
-    function automatic logic bias_up();
+    function logic bias_up();
         return enable && ($realtime - enable_time >= bias_start_ns[range]);
     endfunction
 
     // Advance both plates to now while the input switches conduct
-    task automatic track_to_now();
+    task track_to_now();
         real span;
         span = $realtime - last_time;
         if (tracking && span > 0.0) begin
@@ -206,23 +218,23 @@ module dousamp_model (
         last_time = $realtime;
     endtask
 
-    task automatic update_outputs();
+    // Drive the outputs: vss in power-down, vcm in precharge, the held sample in run
+    task update_outputs();
         real common;
+        real differential;
         if (!enable) begin
             outp = 0.0;
             outn = 0.0;
-            return;
-        end
-        if (!bias_up()) begin
+        end else if (!run || !released) begin
             outp = vcm;
             outn = vcm;
-            return;
+        end else begin
+            differential = 0.0;
+            if (holding && $realtime > hold_origin) differential = settled(asymptote, $realtime - hold_origin, range);
+            common = vcm + cm_offset[range] + cm_decay;
+            outp = common + differential / 2.0;
+            outn = common - differential / 2.0;
         end
-        differential = 0.0;
-        if (holding && $realtime > hold_origin) differential = settled(asymptote, $realtime - hold_origin, range);
-        common = vcm + cm_offset[range] + cm_error;
-        outp = common + differential / 2.0;
-        outn = common - differential / 2.0;
     endtask
 
     initial begin
@@ -231,9 +243,10 @@ module dousamp_model (
         if (!$value$plusargs("noise=%d", noise)) noise = 1;
         sampled_sigma = $sqrt(BOLTZMANN * (temperature_c + 273.15) * (c_sample + c_parasitic)) / c_sample;
         enable_time = 0.0;
-        cm_error = cm_start[0];
+        released = 1'b0;
         tracking = 1'b0;
         holding = 1'b0;
+        cm_decay = 0.0;
         plate_p = vcm;
         plate_n = vcm;
         last_inp = inp;
@@ -245,50 +258,54 @@ module dousamp_model (
         outn = 0.0;
     end
 
-    // Step the plates and outputs, half a step off the grid on which benches drive and read
+    // Step the outputs through each hold, half a step off the whole-nanosecond grid
     initial begin
         #(STEP_NS / 2.0);
         forever begin
-            track_to_now();
-            update_outputs();
+            if (holding) update_outputs();
             #(STEP_NS);
         end
     end
 
-    // Start the bias; power-down leaves the CMFB capacitors at their start error
-    always @(posedge enable) begin
-        enable_time = $realtime;
-        cm_error = cm_start[range];
+    // Follow the inputs as they change, taking each change as a ramp from the last
+    always @(inp or inn) track_to_now();
+
+    // Start the bias; power-down ends any sample in flight
+    always @(posedge enable or negedge enable) begin
+        track_to_now();
+        if (enable) enable_time = $realtime;
+        released = 1'b0;
+        tracking = 1'b0;
+        holding = 1'b0;
         update_outputs();
     end
 
-    always @(negedge enable) begin
-        cm_error = cm_start[range];
+    always @(posedge precharge) begin
+        track_to_now();
+        released = 1'b0;
+        tracking = 1'b0;
+        holding = 1'b0;
         update_outputs();
     end
 
-    // Refresh the CMFB capacitors once a cycle while the bias runs, in precharge and in run alike
+    // Track while clk is high in run; the plates start from the outputs they held.
+    // The common mode steps by the measured ratio each cycle after the first.
     always @(posedge clk) begin
-        if (bias_up()) cm_error = cm_error * cm_ratio[range];
-    end
-
-    // Track while clk is high in run; the plates start from the outputs they held
-    always @(posedge clk or posedge run) begin
-        if (run && clk) begin
+        if (run) begin
             track_to_now();
+            if (!released) begin
+                released = 1'b1;
+                cm_decay = cm_first[range];
+            end else begin
+                cm_decay = cm_decay * cm_ratio[range];
+            end
+            update_outputs();
             plate_p = outp;
             plate_n = outn;
             tracking = 1'b1;
             holding = 1'b0;
             update_outputs();
         end
-    end
-
-    always @(negedge run) begin
-        track_to_now();
-        tracking = 1'b0;
-        holding = 1'b0;
-        update_outputs();
     end
 
     // Sample at the fall of phi1e, then hold from the rise of phi2
@@ -305,7 +322,7 @@ module dousamp_model (
                     held_n = held_n + sampled_sigma * gaussian();
                 end
                 #(hold_delay_ns[range] - sample_delay_ns[range]);
-                if (run) begin
+                if (run && released) begin
                     asymptote = end_of_hold(held_p - held_n, range);
                     if (noise != 0) asymptote = asymptote + ota_noise_v[range] * gaussian();
                     asymptote = target_for(asymptote, range);

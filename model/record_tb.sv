@@ -4,7 +4,6 @@
 
 module record_tb;
 
-    localparam real STEP_NS = 0.25;
     localparam int SKIP = 8;
     localparam real PI = 3.14159265358979323846;
 
@@ -24,6 +23,7 @@ module record_tb;
     int file;
     real period;
     real frequency;
+    real step;
 
     dousamp_model dut (
         .clk(clk),
@@ -47,6 +47,7 @@ module record_tb;
         range = range_value[0];
         period = range ? 400.0 : 100.0;
         frequency = bin / (samples * period);
+        step = period / 100.0;
         clk = 1'b0;
         enable = 1'b0;
         precharge = 1'b0;
@@ -65,13 +66,15 @@ module record_tb;
         end
     end
 
-    // Drive 0.8 Vpp differential around 0.9 V on the step grid
+    // Drive 0.8 Vpp differential around 0.9 V on a grid of a hundredth of the period.
+    // The model takes each change as a ramp, and since the grid divides the period,
+    // the interpolation error is the same linear filter in every cycle.
     initial begin
         #0.0;
         forever begin
             inp = 0.9 + 0.2 * $sin(2.0 * PI * frequency * $realtime);
             inn = 0.9 - 0.2 * $sin(2.0 * PI * frequency * $realtime);
-            #(STEP_NS);
+            #(step);
         end
     end
 
