@@ -225,8 +225,8 @@ extracted from its layout.
      - The sequencer bench compares its cycle counts with counts written
        into the bench, and the model responds to ``enable`` and
        ``precharge``.
-     - The fault ``precharge_early`` on ``logic_bench``: the bench's counts
-       fail while the model's first sample at ``ready`` still settles.
+     - The fault ``precharge_early`` on ``logic_bench``, caught by the counts
+       written into bench ``sequencer``.
    * - E3
      - A noise deck that reads devices by name cannot run inside the model's
        bench on the extracted core.

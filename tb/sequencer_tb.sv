@@ -129,9 +129,11 @@ module sequencer_tb;
         return which ? READY_RISE_LOW : READY_RISE_HIGH;
     endfunction
 
-    // Check each edge of a sequence that started just before, up to cycle last
-    task automatic follow_sequence(input int last, output real first_held);
+    // Check each edge of a sequence that started just before, up to cycle last,
+    // and keep the output held up to the edge on which ready rises
+    task automatic follow_sequence(input int last, output real first_held, output bit ready_seen);
         first_held = 0.0;
+        ready_seen = 1'b0;
         for (int cycle = 1; cycle <= last; cycle++) begin
             next_edge();
             expect_outputs(cycle, cycle >= ENABLE_RISE, cycle >= ENABLE_RISE && cycle < precharge_fall(range),
@@ -140,15 +142,20 @@ module sequencer_tb;
             // the model holds nothing while precharge is high
             if (cycle == precharge_fall(range) && (held > BAND_V || held < -BAND_V))
                 fail($sformatf("the model held %0.4f V at the end of precharge", held));
-            if (cycle == ready_rise(range)) first_held = held;
+            if (ready === 1'b1 && !ready_seen) begin
+                first_held = held;
+                ready_seen = 1'b1;
+            end
         end
     endtask
 
     // Check the held output at ready against the one after the steady cycles
-    task automatic check_settled(input real first_held);
+    task automatic check_settled(input real first_held, input bit ready_seen);
         repeat (STEADY_CYCLES) next_edge();
         checks++;
-        if (first_held - held > BAND_V || held - first_held > BAND_V)
+        if (!ready_seen)
+            fail("ready never rose");
+        else if (first_held - held > BAND_V || held - first_held > BAND_V)
             fail($sformatf("held %0.5f V at ready, %0.5f V steady", first_held, held));
         if (held - INPUT_V > 0.1 * INPUT_V || INPUT_V - held > 0.1 * INPUT_V)
             fail($sformatf("steady output %0.5f V does not follow the %0.3f V input", held, INPUT_V));
@@ -174,29 +181,31 @@ module sequencer_tb;
     // Wake on a range and check the counts and the held output at ready
     task automatic wake(input logic which);
         real first_held;
+        bit ready_seen;
         after_edge();
         range = which;
         after_edge();
         expect_outputs(0, 1'b0, 1'b0, 1'b0);
         sleep = 1'b0;
-        follow_sequence(ready_rise(which), first_held);
-        check_settled(first_held);
+        follow_sequence(ready_rise(which), first_held, ready_seen);
+        check_settled(first_held, ready_seen);
     endtask
 
     // Raise sleep after a number of edges of the wake, then wake in full again
     task automatic sleep_during(input logic which, input int cycles);
         real first_held;
+        bit ready_seen;
         after_edge();
         range = which;
         after_edge();
         sleep = 1'b0;
-        follow_sequence(cycles, first_held);
+        follow_sequence(cycles, first_held, ready_seen);
         #1.0;
         enter_sleep(3);
         after_edge();
         sleep = 1'b0;
-        follow_sequence(ready_rise(which), first_held);
-        check_settled(first_held);
+        follow_sequence(ready_rise(which), first_held, ready_seen);
+        check_settled(first_held, ready_seen);
         after_edge();
         enter_sleep(3);
     endtask
@@ -204,15 +213,16 @@ module sequencer_tb;
     // Change the range a number of edges into a wake, or while running, and follow the new count
     task automatic change_range(input logic from, input int cycles);
         real first_held;
+        bit ready_seen;
         after_edge();
         range = from;
         after_edge();
         sleep = 1'b0;
-        follow_sequence(cycles, first_held);
+        follow_sequence(cycles, first_held, ready_seen);
         #1.0;
         range = !from;
-        follow_sequence(ready_rise(!from), first_held);
-        check_settled(first_held);
+        follow_sequence(ready_rise(!from), first_held, ready_seen);
+        check_settled(first_held, ready_seen);
         after_edge();
         enter_sleep(3);
     endtask
