@@ -398,33 +398,45 @@ C {lab_pin.sym} 2120 2450 0 1 {name=l238 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 2420 0 0 {name=l239 sig_type=std_logic lab=powerdown}
 C {lab_pin.sym} 2120 2420 0 1 {name=l240 sig_type=std_logic lab=vss}
 T {cascode off} 2210 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MPDPCAS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2610 0 1 {name=l241 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2670 0 1 {name=l242 sig_type=std_logic lab=pcascode}
-C {lab_pin.sym} -20 2640 0 0 {name=l243 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 20 2640 0 1 {name=l244 sig_type=std_logic lab=vdd}
-T {cascode off} 110 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2640 0 0 {name=MPDSOURCEP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2610 0 1 {name=l245 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 2670 0 1 {name=l246 sig_type=std_logic lab=sourcep}
-C {lab_pin.sym} 400 2640 0 0 {name=l247 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 440 2640 0 1 {name=l248 sig_type=std_logic lab=vdd}
-T {holds the cascode source at vdd, else the rising cascode gate lifts it above the n-well} 530 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2640 0 0 {name=MPDSOURCEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2640 0 0 {name=MPDFOLDP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2610 0 1 {name=l241 sig_type=std_logic lab=foldp}
+C {lab_pin.sym} 20 2670 0 1 {name=l242 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 2640 0 0 {name=l243 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 20 2640 0 1 {name=l244 sig_type=std_logic lab=vss}
+T {folding node clamp, so the falling outputs cannot pull it below vss through the cascode} 110 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2640 0 0 {name=MPDFOLDN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2610 0 1 {name=l245 sig_type=std_logic lab=foldn}
+C {lab_pin.sym} 440 2670 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 2640 0 0 {name=l247 sig_type=std_logic lab=powerdown}
+C {lab_pin.sym} 440 2640 0 1 {name=l248 sig_type=std_logic lab=vss}
+T {folding node clamp, as MPDFOLDP} 530 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2640 0 0 {name=MPDPCAS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 2610 0 1 {name=l249 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 2670 0 1 {name=l250 sig_type=std_logic lab=sourcen}
+C {lab_pin.sym} 860 2670 0 1 {name=l250 sig_type=std_logic lab=pcascode}
 C {lab_pin.sym} 820 2640 0 0 {name=l251 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 860 2640 0 1 {name=l252 sig_type=std_logic lab=vdd}
-T {same for the n side} 950 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 2640 0 0 {name=MPDP1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cascode off} 950 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2640 0 0 {name=MPDSOURCEP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 2610 0 1 {name=l253 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 2670 0 1 {name=l254 sig_type=std_logic lab=ibias_p1}
+C {lab_pin.sym} 1280 2670 0 1 {name=l254 sig_type=std_logic lab=sourcep}
 C {lab_pin.sym} 1240 2640 0 0 {name=l255 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 1280 2640 0 1 {name=l256 sig_type=std_logic lab=vdd}
-T {diode off} 1370 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 2640 0 0 {name=MPDP2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {holds the cascode source at vdd, else the rising cascode gate lifts it above the n-well} 1370 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2640 0 0 {name=MPDSOURCEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 2610 0 1 {name=l257 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 2670 0 1 {name=l258 sig_type=std_logic lab=ibias_p2}
+C {lab_pin.sym} 1700 2670 0 1 {name=l258 sig_type=std_logic lab=sourcen}
 C {lab_pin.sym} 1660 2640 0 0 {name=l259 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 1700 2640 0 1 {name=l260 sig_type=std_logic lab=vdd}
-T {diode off} 1790 2680 0 0 0.2 0.2 {}
+T {same for the n side} 1790 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2640 0 0 {name=MPDP1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2610 0 1 {name=l261 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 2670 0 1 {name=l262 sig_type=std_logic lab=ibias_p1}
+C {lab_pin.sym} 2080 2640 0 0 {name=l263 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 2120 2640 0 1 {name=l264 sig_type=std_logic lab=vdd}
+T {diode off} 2210 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=MPDP2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 1 {name=l265 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2890 0 1 {name=l266 sig_type=std_logic lab=ibias_p2}
+C {lab_pin.sym} -20 2860 0 0 {name=l267 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 20 2860 0 1 {name=l268 sig_type=std_logic lab=vdd}
+T {diode off} 110 2900 0 0 0.2 0.2 {}
