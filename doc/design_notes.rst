@@ -294,8 +294,39 @@ The ``stress`` bench at the crossing of fast transistors, -40 °C and 1.98 V
 is kicked below ``vss``, and 0.334 V of forward bias on the OTA's NMOS sink
 drain (``MSINKN``) at power-down. At ``ff_hot`` the same bench gives 2.074 V
 and 0.259 V. The kicks grow at low temperature, where the switches are faster.
-These are not mended yet. The cases stand as the own rows
-``stress_pair_cold`` and ``stress_junction_cold`` in ``signoff/pending``.
+
+The junction case came from the falling outputs, which pull the OTA's folding
+nodes below ``vss`` through the cascodes once the bias is off. NMOS clamps from
+each folding node to ``vss``, gated by the power-down signal, now hold them,
+and the same run gives 0.254 V.
+
+The pair case comes from the power-down itself. The sequencer lowers
+``enable`` just after a rising edge, so the gated clock cuts the track phase
+short. While the runt ``phi1`` falls, the lower plate falls from the input
+level to ``vss`` and couples through the hold device's gate overlap and the
+routing into the hold node, which reaches -0.143 V before the release PMOS
+(``MI``) pulls it up. The schematic gives 2.064 V at the same crossing, so the
+extra coupling of the drawn routing makes the difference. Three attempts, each
+with ``signoff sim signoff/dousamp.toml stress --corner ff_hot --samples 0
+--at temp=-40`` on the extracted core:
+
+==============================================================  ============
+Change                                                          Pair voltage
+==============================================================  ============
+none                                                            2.1227 V
+hold capacitor 3 by 3 µm (2 by 2 before)                        not drawn
+hold capacitor 3 by 2 µm                                        2.1103 V
+hold capacitor 3 by 2 µm, release PMOS 2 µm wide (1.5 before)   2.1099 V
+==============================================================  ============
+
+The 3 by 3 capacitor does not fit over the first row of the switch, where
+KLayout and Magic report MIM spacing errors (capm.2b, capm.11) and LVS finds it
+shorted to ``vdd``. It gave 2.064 V on the schematic, the same as 2 by 2, which
+shows that the hold capacitor is not the lever. The last change is kept, with
+2.074 V at ``ff_hot`` itself. Keeping the hold node above ``vss`` would need a
+clock gate that lets a started track phase finish, which changes the clock
+generator and every whole-circuit run. The case stands as the own row
+``stress_pair_cold`` in ``signoff/pending`` with its best figure, 2.1099 V.
 
 Sequencer: precharge counts from the wake runs
 ----------------------------------------------

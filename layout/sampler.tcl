@@ -316,7 +316,7 @@ proc bootswitch::draw {side width fingers cap tracked top phase phase_n x y flip
     set mj [mos MJ$side nfet_01v8_lvt 2 0.15 1 $mj_x $n2]
     set mx [mos MX$side nfet_01v8 4 0.15 1 $mx_x $n2]
     set md [mos MD$side nfet_01v8 4 0.15 1 $md_x $n2]
-    set mi [mos MI$side pfet_01v8 1.5 0.15 1 $mi_x [expr {$well + 0.18}]]
+    set mi [mos MI$side pfet_01v8 2 0.15 1 $mi_x [expr {$well + 0.18}]]
     set my [mos MY$side pfet_01v8 2 0.15 1 $my_x [expr {$well + 0.18}]]
     set mt [mos MT$side pfet_01v8_hvt 2 0.15 1 $mt_x [expr {$well + 0.18}]]
     set mp [mos MP$side pfet_01v8 3 0.15 1 $mp_x [expr {$well + 0.18}]]
@@ -334,7 +334,7 @@ proc bootswitch::draw {side width fingers cap tracked top phase phase_n x y flip
     # trunk starts above CD.
     set ch_x [expr {[lindex $strap 1] + 1.14 + 1.2}]
     set cd_x [expr {$ch_x + 1.2 + 1.14 + 1.7}]
-    place [generate sky130_fd_pr__cap_mim_m3_1 w 2 l 2] CH$side $ch_x [expr {0.21 + 1.93}] 90
+    place [generate sky130_fd_pr__cap_mim_m3_1 w 3 l 2] CH$side $ch_x [expr {0.21 + 1.93}] 90
     place [generate sky130_fd_pr__cap_mim_m3_1 w 3 l 3] CD$side $cd_x [expr {0.21 + 2.43}] 90
 
     # Draw the rails
