@@ -1,0 +1,249 @@
+# Routed netlist to SPICE
+
+proc fail {message} {
+    puts stderr "spice: $message"
+    exit 1
+}
+
+if {[llength $argv] != 4} {
+    fail "usage: tclsh flow/spice.tcl NETLIST.v KIT_SPICE_FOLDER OUT.spice \"PORTS\""
+}
+lassign $argv netlist kit output ports
+
+# Read a SPICE number with its scale suffix
+proc spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
+        fail "not a number: $text"
+    }
+    if {![string is double -strict $value]} {
+        fail "not a number: $text"
+    }
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+# Read the kit's cells
+# The kit gives no junction areas or perimeters, which the device models
+# then take as zero, with no junction leakage. Each MOSFET gets those of one
+# finger as the kit's xschem symbols compute them (0.29 um of diffusion on
+# each side); the kit's scale is 1u, so W is read in micrometres.
+set files [lsort [glob -nocomplain -directory $kit *.spice]]
+if {$files eq ""} {
+    fail "no cell netlists in $kit"
+}
+foreach file $files {
+    set channel [open $file]
+    set text [string map {"\n+" " "} [read $channel]]
+    close $channel
+    set name ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set name [lindex $words 1]
+            if {[info exists pins($name)]} {
+                fail "$name is defined twice in $kit"
+            }
+            set pins($name) [lrange $words 2 end]
+            set body($name) {}
+            set channels($name) {}
+        } elseif {$keyword eq ".ends"} {
+            set name ""
+        } elseif {$name ne ""} {
+            set model [lindex $words 5]
+            if {[string match -nocase X* [lindex $words 0]]
+                && [regexp {^sky130_fd_pr__[np]fet_} $model]} {
+                lappend channels($name) [lindex $words 1] [lindex $words 3]
+                if {![regexp -nocase {\mad=} $line]} {
+                    if {![regexp -nocase {\mw=(\S+)} $line -> width]} {
+                        fail "no width in $name: $line"
+                    }
+                    set width [spice_number $width]
+                    set area [format %.6g [expr {$width * 0.29}]]
+                    set perimeter [format %.6g [expr {2 * ($width + 0.29)}]]
+                    append line " ad=$area as=$area pd=$perimeter ps=$perimeter"
+                }
+            }
+            lappend body($name) $line
+        }
+    }
+}
+puts "spice: [array size pins] cells read from $kit"
+
+# Read the routed netlist
+set channel [open $netlist]
+set text [read $channel]
+close $channel
+regsub -all {//[^\n]*} $text "" text
+regsub -all {/\*.*?\*/} $text "" text
+
+# Name escaped identifiers by their bare text
+proc bare {name} {
+    set name [string trim $name]
+    if {[string index $name 0] eq "\\"} {
+        set name [string range $name 1 end]
+    }
+    return [string map {" " ""} $name]
+}
+
+set module ""
+set declared {}
+set instances {}
+set aliases [dict create]
+foreach statement [split $text ";"] {
+    set statement [string trim $statement]
+    if {$statement eq "" || $statement eq "endmodule"} {
+        continue
+    }
+    if {[regexp {^module\s+(\S+)\s*\((.*)\)$} $statement -> name list]} {
+        if {$module ne ""} {
+            fail "more than one module in $netlist"
+        }
+        set module $name
+        foreach port [split $list ,] {
+            lappend declared [bare $port]
+        }
+    } elseif {[regexp {^(input|output|inout|wire)\s+(.*)$} $statement -> kind names]} {
+        if {[string match {\[*} [string trim $names]]} {
+            fail "buses are not handled: $statement"
+        }
+    } elseif {[regexp {^assign\s+(.+?)\s*=\s*(.+)$} $statement -> left right]} {
+        dict set aliases [bare $left] [bare $right]
+    } elseif {[regexp {^(\S+)\s+(\\\S+\s|\S+)\s*\((.*)\)$} $statement -> cell name pin_list]} {
+        set connections [dict create]
+        foreach {- pin net} [regexp -all -inline {\.(\w+)\s*\(\s*((?:\\\S+\s)?[^()]*?)\s*\)} $pin_list] {
+            if {$net ne ""} {
+                dict set connections $pin [bare $net]
+            }
+        }
+        lappend instances [list $cell [bare $name] $connections]
+    } else {
+        fail "unexpected statement in $netlist: $statement"
+    }
+}
+if {$module eq ""} {
+    fail "no module in $netlist"
+}
+if {[lsort $declared] ne [lsort $ports]} {
+    fail "the ports given ($ports) are not the module's ($declared)"
+}
+puts "spice: module $module, [llength $instances] instances"
+
+# Give every net a SPICE name
+set supplies {VPWR VPWR VPB VPWR VGND VGND VNB VGND}
+set names [dict create]
+set used [dict create VPWR 1 VGND 1]
+foreach port $ports {
+    dict set names $port $port
+    dict set used $port 1
+}
+proc resolve {net} {
+    global aliases
+    set seen {}
+    while {[dict exists $aliases $net]} {
+        if {$net in $seen} {
+            fail "assignment loop at $net"
+        }
+        lappend seen $net
+        set net [dict get $aliases $net]
+    }
+    return $net
+}
+proc spice_name {net} {
+    global names used
+    set net [resolve $net]
+    switch -- $net {
+        1'b0 - 1'h0 {return VGND}
+        1'b1 - 1'h1 {return VPWR}
+    }
+    if {[dict exists $names $net]} {
+        return [dict get $names $net]
+    }
+    regsub -all {[^A-Za-z0-9_]} $net _ name
+    set base $name
+    set index 1
+    while {[dict exists $used $name]} {
+        set name ${base}_$index
+        incr index
+    }
+    dict set names $net $name
+    dict set used $name 1
+    return $name
+}
+
+# Check that no two ports are joined by an assignment
+foreach port $ports {
+    set root [resolve $port]
+    if {$root ne $port && $root in $ports} {
+        fail "ports $port and $root are the same net"
+    }
+    if {$root ne $port} {
+        dict set names $root $port
+    }
+}
+
+# Write the subcircuit
+set lines {}
+set kinds [dict create]
+set floating 0
+set instance_names [dict create]
+foreach instance $instances {
+    lassign $instance cell name connections
+    if {![info exists pins($cell)]} {
+        fail "$cell has no netlist in $kit"
+    }
+    dict incr kinds $cell
+    regsub -all {[^A-Za-z0-9_]} $name _ spice_instance
+    set base $spice_instance
+    set index 1
+    while {[dict exists $instance_names $spice_instance]} {
+        set spice_instance ${base}_$index
+        incr index
+    }
+    dict set instance_names $spice_instance 1
+    set nodes {}
+    foreach pin $pins($cell) {
+        if {[dict exists $supplies $pin]} {
+            lappend nodes [dict get $supplies $pin]
+        } elseif {[dict exists $connections $pin]} {
+            lappend nodes [spice_name [dict get $connections $pin]]
+        } elseif {$pin in $channels($cell)} {
+            lappend nodes [spice_name "unconnected $name $pin"]
+            incr floating
+        } else {
+            fail "input $pin of $name ($cell) is not connected"
+        }
+    }
+    foreach pin [dict keys $connections] {
+        if {$pin ni $pins($cell)} {
+            fail "$cell has no pin $pin (instance $name)"
+        }
+    }
+    lappend lines "X$spice_instance [join $nodes] $cell"
+}
+puts "spice: $floating unconnected outputs left open"
+
+set channel [open $output w]
+puts $channel "* Routed $module, generated by flow/spice.tcl from [file tail $netlist] and the kit's cell netlists"
+puts $channel ""
+puts $channel ".subckt $module [join $ports] VPWR VGND"
+puts $channel [join $lines \n]
+puts $channel ".ends $module"
+foreach cell [lsort [dict keys $kinds]] {
+    puts $channel ""
+    puts $channel "* [dict get $kinds $cell] in $module"
+    puts $channel ".subckt $cell [join $pins($cell)]"
+    foreach line $body($cell) {
+        puts $channel $line
+    }
+    puts $channel ".ends $cell"
+}
+close $channel
+puts "spice: [llength $lines] instances of [dict size $kinds] cells written to $output"
