@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dousamp.toml
 
 .PHONY: all schematics netlists layout layout-png test sim check accuracy crossings clean
-.PHONY: wake-counts conditions plots
+.PHONY: wake-counts conditions plots flow
 
 all: netlists
 
@@ -46,13 +46,24 @@ build/layout/sampler.gds: layout/sampler.tcl
 layout-png: build/layout/sampler.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/sampler.gds doc/sampler_layout.png
 
+# Route the sequencer through the stock flow, for the pd bench's transistor netlist.
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice
+SEQUENCER_PORTS := clk rst_n sleep range enable precharge ready
+
+flow: build/flow/sequencer.spice
+
+build/flow/sequencer.spice: rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/sequencer.tcl flow/figures.tcl flow/spice.tcl
+	@rm -f $@
+	tclsh flow/sequencer.tcl build/flow/run
+	tclsh flow/spice.tcl build/flow/run/sequencer.v $(KIT_SPICE) $@ "$(SEQUENCER_PORTS)"
+
 test:
 	tclsh tests/all.tcl
 
 sim: netlists layout
 	signoff sim $(CONFIG) sfdr --corner tt --samples 0
 
-check: schematics netlists layout test
+check: schematics netlists layout test flow
 	signoff run $(CONFIG)
 	signoff run signoff/sampler.toml
 	@echo "open items (signoff/pending):"

@@ -329,3 +329,48 @@ cycle more, four and three, and raises ``ready`` one cycle after precharge
 falls, once the first settled sample has been held. The co-simulated ``wake``
 is one cycle longer than the bench's, because ``enable`` is registered on the
 first edge after ``sleep`` falls.
+
+Sequencer: routing and power-down current
+-----------------------------------------
+``make flow`` takes the sequencer through the stock OpenROAD flow for
+``sky130hd`` (``flow/sequencer.tcl``) into ``build/flow/run``, and
+``flow/spice.tcl`` then writes the routed netlist with the kit's cell netlists
+to ``build/flow/sequencer.spice``. The ``flow`` bench runs the same script
+again in its own folder and prints the figures of the ``logic_setup``,
+``logic_hold`` and ``logic_route`` rows. The flow repairs and times the slow
+(``ss_100C_1v60``) and fast (``ff_n40C_1v95``) libraries with a 5 % derate,
+on the final extraction. The clock is 100 ns, the rate of the 10 MS/s range,
+and the outputs must settle within 10 ns of the rising edge, as the clock
+generator expects them to change just after it. ``rst_n`` is asynchronous, so
+it is held to 10 ns from the port instead of a recovery check.
+
+The clock tree is built below the gate only, because ``clk`` keeps running in
+power-down and every buffer on it would add to the sleep current. ``clk``
+drives just the gate's latch and AND gate.
+
+===================  ========  =====================================
+Figure               Value     Where
+===================  ========  =====================================
+``setup_slack_ns``   7.521     slow library, ``precharge`` output
+``hold_slack_ns``    0.162     fast library, the clock gate's check
+``violations``       0         routing and antenna
+===================  ========  =====================================
+
+The die is 60 by 60 µm and holds 65 cells besides fill and taps, 12 of them
+registers and one the gate's latch. The flow takes about 130 s on one thread.
+
+The ``pd`` bench places the routed sequencer on ``vdd`` with ``sleep`` high,
+``rst_n`` released after 50 ns and ``clk`` running, and its ``enable`` and
+``precharge`` drive the core. At ``ff_hot``
+(``signoff sim signoff/dousamp.toml pd --corner ff_hot``) ``pd.idd_ua`` is
+0.336 µA against 0.183 µA without the sequencer, so the sequencer draws
+0.153 µA, within the 0.3 µA that the plan gives it. Over the measured
+microsecond ``enable``, ``precharge``, ``ready``, the gate's latch and the gated
+clock stay within 1.2 mV of ``vss``, and the registered power-down state stays
+high.
+
+The kit's cell netlists carry no junction areas, and ``signoff`` simulates its
+own copies of the kit's cells, so the cells' junction leakage is left out. The
+same deck run outside ``signoff``, with each transistor given the junction area
+and perimeter of one finger (0.29 µm of diffusion on each side), read
+0.349 µA, which is 13 nA more.

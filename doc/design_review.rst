@@ -134,9 +134,10 @@ test is not built, and the item stands in ``signoff/pending``.
      - ``pd_current`` reads only the analog circuit's ``vdd`` current, while
        the sequencer's gated clock and leakage also flow in power-down.
      - risks
-     - The routed sequencer's sleep current at the fast corner is to be added
-       to ``pd.idd_ua``.
-     - Not yet covered: the sequencer is not built.
+     - The routed sequencer's sleep current at the fast corner is added to
+       ``pd.idd_ua``.
+     - Row ``pd_current``, whose bench simulates the routed sequencer asleep
+       with ``clk`` running (see E5).
 
 Review of the first whole circuit
 ---------------------------------
@@ -244,4 +245,5 @@ extracted from its layout.
      - risks
      - The routed sequencer is simulated with the kit's cell netlists inside
        ``pd`` at ``ff_hot``.
-     - Not yet covered: the sequencer is not built.
+     - Row ``pd_current``. ``make flow`` writes the routed netlist before
+       ``signoff`` runs.

@@ -10,26 +10,9 @@ if {[llength $argv] != 4} {
 }
 lassign $argv netlist kit output ports
 
-# Read a SPICE number with its scale suffix
-proc spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
-        fail "not a number: $text"
-    }
-    if {![string is double -strict $value]} {
-        fail "not a number: $text"
-    }
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    }
-    return $value
-}
-
 # Read the kit's cells
-# The kit gives no junction areas or perimeters, which the device models
-# then take as zero, with no junction leakage. Each MOSFET gets those of one
-# finger as the kit's xschem symbols compute them (0.29 um of diffusion on
-# each side); the kit's scale is 1u, so W is read in micrometres.
+# A pin on a channel is an output, which may be left open; a pin on gates
+# only is an input, which may not.
 set files [lsort [glob -nocomplain -directory $kit *.spice]]
 if {$files eq ""} {
     fail "no cell netlists in $kit"
@@ -57,19 +40,9 @@ foreach file $files {
         } elseif {$keyword eq ".ends"} {
             set name ""
         } elseif {$name ne ""} {
-            set model [lindex $words 5]
             if {[string match -nocase X* [lindex $words 0]]
-                && [regexp {^sky130_fd_pr__[np]fet_} $model]} {
+                && [regexp {^sky130_fd_pr__(special_)?[np]fet_} [lindex $words 5]]} {
                 lappend channels($name) [lindex $words 1] [lindex $words 3]
-                if {![regexp -nocase {\mad=} $line]} {
-                    if {![regexp -nocase {\mw=(\S+)} $line -> width]} {
-                        fail "no width in $name: $line"
-                    }
-                    set width [spice_number $width]
-                    set area [format %.6g [expr {$width * 0.29}]]
-                    set perimeter [format %.6g [expr {2 * ($width + 0.29)}]]
-                    append line " ad=$area as=$area pd=$perimeter ps=$perimeter"
-                }
             }
             lappend body($name) $line
         }

@@ -98,7 +98,8 @@ there.
 ## Using it
 
 You need the tools of the machine's kit image: ngspice 45, xschem, Magic,
-Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+Netgen, KLayout, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the
 project's sign-off command. `signoff` is not part of this repository, but the
 project cannot be signed off without it. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -126,6 +127,7 @@ corner and on `signoff/sampler.toml`, and prints the open items. Other targets:
 | `make layout` | Draws the sampler in Magic from `layout/sampler.tcl` into `build/layout/sampler.gds` |
 | `make layout-png` | Draws `doc/sampler_layout.png` from that GDS with KLayout (`layout/picture.py`) |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `benches/crossings.toml`; the results are in `doc/crossings.rst` |
+| `make flow` | Routes the sequencer through the stock OpenROAD flow into `build/flow/run` and writes its transistor netlist, `build/flow/sequencer.spice`, for the `pd` bench |
 | `make accuracy` | Reruns the `sfdr` bench at `reltol` 1e-5 with a 10 ps step and compares it with the normal run |
 
 The last `make accuracy` result (0.714 dB from the normal run at `tt`, in the
@@ -137,6 +139,8 @@ present OTA.
 
 | Path | Contents |
 |---|---|
+| `rtl/` | The wake-up sequencer in SystemVerilog |
+| `flow/` | The sequencer's OpenROAD configuration, constraints, figures script and SPICE writer |
 | `xschem/` | Leaf schematics (`bias`, `clockgen`, `sampler`, `ota`), drawn from the device lists in `xschem/draft/` by `xschem/draft/sch.tcl` |
 | `layout/` | The sampler core's Magic script and the script that draws its picture |
 | `spice/dousamp.spice` | Top level, written by hand, with the estimated wire loads of the routes between the leaves |
