@@ -361,6 +361,10 @@ falls, once the first settled sample has been held. The co-simulated ``wake``
 is one cycle longer than the bench's, because ``enable`` is registered on the
 first edge after ``sleep`` falls.
 
+The runs were made again after the hold capacitor and release PMOS of the
+switches were enlarged (over-voltage at -40 °C, above), and gave the same
+table.
+
 Sequencer: routing and power-down current
 -----------------------------------------
 ``make flow`` takes the sequencer through the stock OpenROAD flow for

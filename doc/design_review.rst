@@ -209,7 +209,10 @@ extracted from its layout.
      - risks
      - Runs of ``wake`` with one to four cycles of precharge, from which the
        sequencer's counts are chosen.
-     - Not yet covered: the runs come with the sequencer.
+     - ``make wake-counts``: ``wake_counts`` and ``wake_counts_low`` with one
+       to four cycles of precharge at ``ss_cold``, ``ss_hot`` and ``ff_hot``
+       on the extracted core, recorded in the design notes. The sequencer
+       holds precharge one cycle above the shortest count that settles.
    * - E1
      - The input and flip-around switches differ in size, so one switch
        placed four times cannot match the schematic.
