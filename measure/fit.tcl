@@ -24,7 +24,7 @@ proc fit::polynomial {xs ys order} {
     # scale x into -1 to 1, so the normal equations stay well conditioned
     set scale 0.0
     foreach x $xs {
-        set scale [expr {max($scale, abs($x))}]
+        set scale [expr {max($scale, abs(double($x)))}]
     }
     if {$scale == 0.0} {
         set scale 1.0

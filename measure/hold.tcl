@@ -48,7 +48,8 @@ proc hold::outputs {plot instants vcm} {
 # that starts from reset at start and is read at read. The time constant
 # comes from a straight-line fit to the log of the distance from the read
 # value, over the part of the hold where that distance lies between 30% and
-# 0.3% of the step; the slope skips the first nanosecond, where the
+# 1% of the step, since closer to the read the distance from a hold that is
+# not fully settled falls faster than the exponential; the slope skips the first nanosecond, where the
 # flip-around switches share charge.
 proc hold::settling {plot start read} {
     set time [raw::vector $plot time]
@@ -64,7 +65,7 @@ proc hold::settling {plot start read} {
     foreach t $time value $differential {
         if {$t < $start || $t > $read} continue
         set distance [expr {abs($final - $value) / abs($final)}]
-        if {$distance < 0.3 && $distance > 0.003} {
+        if {$distance < 0.3 && $distance > 0.01} {
             lappend xs [expr {($t - $start) * 1e9}]
             lappend ys [expr {log($distance)}]
         }
@@ -88,8 +89,8 @@ proc hold::settling {plot start read} {
 
 # Common-mode settling over successive reads: the ratio by which the error
 # falls each cycle, the error at the first read, and the steady offset. The
-# fit takes the differences between successive reads, which do not depend on
-# the offset, for as long as they keep their sign and exceed 0.2 mV.
+# ratio is fitted to the differences between successive reads, which do not
+# depend on the offset, for as long as they keep their sign and exceed 0.2 mV.
 proc hold::common_mode {values} {
     if {[llength $values] < 8} {
         error "hold: [llength $values] common-mode reads, 8 needed"
@@ -114,14 +115,127 @@ proc hold::common_mode {values} {
     if {$ratio >= 1.0} {
         error "hold: the common-mode error grows by [format %.3f $ratio] a cycle"
     }
-    set first [expr {$sign * exp($intercept) / (1.0 - $ratio)}]
-
-    # take the offset from the last four reads, less what is left of the decay
-    set offset 0.0
+    # Take the offset from the last four reads and the first read, less what
+    # is left of the decay in them, so that the first read is matched exactly
+    # where the early steps are not yet geometric.
+    set share 0.0
+    set last 0.0
     set index [expr {[llength $values] - 4}]
     foreach value [lrange $values end-3 end] {
-        set offset [expr {$offset + ($value - $first * pow($ratio, $index)) / 4.0}]
+        set share [expr {$share + pow($ratio, $index) / 4.0}]
+        set last [expr {$last + $value / 4.0}]
         incr index
     }
+    set offset [expr {($last - [lindex $values 0] * $share) / (1.0 - $share)}]
+    set first [expr {[lindex $values 0] - $offset}]
     return [dict create offset $offset ratio $ratio first $first points [llength $xs]]
+}
+
+# Sampled cycles after release: each fall of phi1e paired with the read
+# instant, before seconds ahead of the clock rise that ends its hold. The
+# phi1e waveform is given by name, as it is probed inside the circuit.
+proc hold::cycles {plot phi1e vdd release before} {
+    set falls [edges $plot $phi1e [expr {$vdd / 2.0}] fall $release]
+    set rises [edges $plot v(clk) [expr {$vdd / 2.0}] rise $release]
+    set result {}
+    foreach fall $falls {
+        foreach rise $rises {
+            if {$rise > $fall} {
+                lappend result [list $fall [expr {$rise - $before}]]
+                break
+            }
+        }
+    }
+    if {[llength $result] == 0} {
+        error "hold: no sampled cycle after $release"
+    }
+    return $result
+}
+
+# Held differential input at each sampling instant, and the differential
+# output at the read that ends the same hold.
+proc hold::levels {plot cycles} {
+    set time [raw::vector $plot time]
+    set falls [lmap cycle $cycles {lindex $cycle 0}]
+    set reads [lmap cycle $cycles {lindex $cycle 1}]
+    set inputs [lmap p [sample::at $time [raw::vector $plot v(inp)] $falls] \
+                     n [sample::at $time [raw::vector $plot v(inn)] $falls] {expr {$p - $n}}]
+    set outputs [lindex [outputs $plot $reads 0.0] 0]
+    return [list $inputs $outputs]
+}
+
+# Model parameters of one range from a hold-step run: the clock delays from
+# the fall of clk to that of phi1e and the rise of phi2, the end-of-hold error
+# against held level as a polynomial of the given order, the settling of the
+# largest step from the rise of phi2 to its read, and the common mode's decay
+# from the first sampled cycle on. Cycles held near zero input are left out
+# of the fit, since the common mode is still settling in them.
+proc hold::parameters {plot phi1e phi2 vdd release before vcm order} {
+    set cycles [cycles $plot $phi1e $vdd $release $before]
+    set falls [lmap cycle $cycles {lindex $cycle 0}]
+    set reads [lmap cycle $cycles {lindex $cycle 1}]
+    set clock_falls [edges $plot v(clk) [expr {$vdd / 2.0}] fall $release]
+    set phi2_rises [edges $plot $phi2 [expr {$vdd / 2.0}] rise $release]
+    set sample_delay [delay $clock_falls $falls]
+    set hold_delay [delay $clock_falls $phi2_rises]
+
+    # fit the error of the stepped levels
+    lassign [levels $plot $cycles] inputs outputs
+    set xs {}
+    set errors {}
+    set largest 0
+    set index -1
+    foreach input $inputs output $outputs {
+        incr index
+        if {abs($input) < 0.01} continue
+        lappend xs $input
+        lappend errors [expr {$output - $input}]
+        if {abs($input) > abs([lindex $inputs $largest])} {
+            set largest $index
+        }
+    }
+    if {[llength $xs] <= $order + 2} {
+        error "hold: [llength $xs] stepped levels, too few for a fit of order $order"
+    }
+    set coefficients [fit::polynomial $xs $errors $order]
+    set worst 0.0
+    foreach x $xs error $errors {
+        set worst [expr {max($worst, abs($error - [fit::evaluate $coefficients $x]))}]
+    }
+
+    # time the largest step from the rise of phi2 in its hold
+    set read [lindex $reads $largest]
+    set start ""
+    foreach rise $phi2_rises {
+        if {$rise > [lindex $falls $largest] && $rise < $read} {
+            set start $rise
+            break
+        }
+    }
+    if {$start eq ""} {
+        error "hold: no rise of phi2 in the hold of the largest step"
+    }
+    set settling [settling $plot $start $read]
+
+    lassign [outputs $plot $reads $vcm] differential common
+    set common_mode [common_mode $common]
+
+    set result [dict create \
+        sample_delay_ns [expr {$sample_delay * 1e9}] \
+        hold_delay_ns [expr {$hold_delay * 1e9}] \
+        hold_read_ns [expr {($read - $start) * 1e9}] \
+        tau_ns [dict get $settling tau_ns] \
+        slew_v_per_ns [dict get $settling slew_v_per_ns] \
+        hold_error_order $order]
+    set power 0
+    foreach coefficient $coefficients {
+        dict set result hold_error_c$power $coefficient
+        incr power
+    }
+    dict set result cm_offset_v [dict get $common_mode offset]
+    dict set result cm_first_v [dict get $common_mode first]
+    dict set result cm_ratio [dict get $common_mode ratio]
+    dict set result levels [llength $xs]
+    dict set result residual_v $worst
+    return $result
 }
