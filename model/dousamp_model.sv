@@ -27,7 +27,6 @@ module dousamp_model (
     real vcm;
     real source_ohm;
     real c_sample;
-    real c_parasitic;
     int levels;
     real switch_level[MAX_LEVELS];
     real ron_p[MAX_LEVELS];
@@ -42,6 +41,7 @@ module dousamp_model (
     real slew_v_per_ns[2];
     int hold_order[2];
     real hold_error[2][MAX_ORDER + 1];
+    real c_parasitic[2];
     real ota_noise_v[2];
     real cm_offset[2];
     real cm_first[2];
@@ -50,7 +50,7 @@ module dousamp_model (
     // Noise
     int seed;
     int noise;
-    real sampled_sigma;
+    real sampled_sigma[2];
 
     // State
     real enable_time;
@@ -109,8 +109,7 @@ module dousamp_model (
         vcm = lookup("vcm_v");
         source_ohm = lookup("source_ohm");
         c_sample = lookup("c_sample_f");
-        c_parasitic = lookup("c_parasitic_f");
-        if (c_sample <= 0.0 || c_parasitic < 0.0) $fatal(1, "dousamp_model: capacitances must be positive");
+        if (c_sample <= 0.0) $fatal(1, "dousamp_model: c_sample_f must be positive");
         levels = int'(lookup("switch_levels"));
         if (levels < 2 || levels > MAX_LEVELS) $fatal(1, "dousamp_model: switch_levels %0d outside 2 to %0d", levels, MAX_LEVELS);
         for (int level = 0; level < levels; level++) begin
@@ -138,6 +137,8 @@ module dousamp_model (
                 $fatal(1, "dousamp_model: hold_error_order %0d outside 0 to %0d", hold_order[index], MAX_ORDER);
             for (int power = 0; power <= hold_order[index]; power++)
                 hold_error[index][power] = per_range(index, $sformatf("hold_error_c%0d", power));
+            c_parasitic[index] = per_range(index, "c_parasitic_f");
+            if (c_parasitic[index] < 0.0) $fatal(1, "dousamp_model: c_parasitic_f must not be negative");
             ota_noise_v[index] = per_range(index, "ota_noise_uv") * 1.0e-6;
             cm_offset[index] = per_range(index, "cm_offset_v");
             cm_first[index] = per_range(index, "cm_first_v");
@@ -241,7 +242,8 @@ module dousamp_model (
         read_parameters();
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         if (!$value$plusargs("noise=%d", noise)) noise = 1;
-        sampled_sigma = $sqrt(BOLTZMANN * (temperature_c + 273.15) * (c_sample + c_parasitic)) / c_sample;
+        for (int index = 0; index < 2; index++)
+            sampled_sigma[index] = $sqrt(BOLTZMANN * (temperature_c + 273.15) * (c_sample + c_parasitic[index])) / c_sample;
         enable_time = 0.0;
         released = 1'b0;
         tracking = 1'b0;
@@ -258,9 +260,12 @@ module dousamp_model (
         outn = 0.0;
     end
 
-    // Step the outputs through each hold, half a step off the whole-nanosecond grid
+    // Step the outputs through each hold, 1 ps ahead of each whole nanosecond.
+    // A read on the nanosecond grid then sees the settling curve at its own
+    // instant, which matters because the curve's slope at the end of hold
+    // depends on the level.
     initial begin
-        #(STEP_NS / 2.0);
+        #(STEP_NS - 0.001);
         forever begin
             if (holding) update_outputs();
             #(STEP_NS);
@@ -288,10 +293,11 @@ module dousamp_model (
         update_outputs();
     end
 
-    // Track while clk is high in run; the plates start from the outputs they held.
-    // The common mode steps by the measured ratio each cycle after the first.
-    always @(posedge clk) begin
-        if (run) begin
+    // Track while clk is high in run, from a release within a track phase too;
+    // the plates start from the outputs they held. The common mode steps by
+    // the measured ratio each cycle after the first.
+    always @(posedge clk or posedge run) begin
+        if (run && clk && !tracking) begin
             track_to_now();
             if (!released) begin
                 released = 1'b1;
@@ -318,8 +324,8 @@ module dousamp_model (
                 held_p = plate_p;
                 held_n = plate_n;
                 if (noise != 0) begin
-                    held_p = held_p + sampled_sigma * gaussian();
-                    held_n = held_n + sampled_sigma * gaussian();
+                    held_p = held_p + sampled_sigma[range] * gaussian();
+                    held_n = held_n + sampled_sigma[range] * gaussian();
                 end
                 #(hold_delay_ns[range] - sample_delay_ns[range]);
                 if (run && released) begin
