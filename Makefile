@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dousamp.toml
 
 .PHONY: all schematics netlists layout layout-png test sim check accuracy crossings clean
-.PHONY: wake-counts conditions plots
+.PHONY: wake-counts conditions plots model
 
 all: netlists
 
@@ -57,6 +57,10 @@ check: schematics netlists layout test
 	signoff run signoff/sampler.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# Run the model bench alone: block runs, the transistors' sfdr deck and the model's records.
+model: netlists layout
+	signoff sim $(CONFIG) model --corner tt
 
 accuracy: netlists layout
 	signoff sim $(CONFIG) sfdr --corner tt --samples 0

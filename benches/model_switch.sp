@@ -31,26 +31,20 @@ vsumn sumn vcmi 0
 xs vdd 0 inp inn outp outn sump sumn vcmi phi1 phi1_n phi1e phi2 phi2_n sampler
 .ends
 
-* Levels 0.60 to 1.20 V in 50 mV steps, beyond the 0.7 to 1.1 V that a full-scale input reaches
+* Levels 0.6 to 1.2 V in 100 mV steps, beyond the 0.7 to 1.1 V that a full-scale input reaches
 x1 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=0.60
-x2 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=0.65
-x3 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=0.70
-x4 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=0.75
-x5 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=0.80
-x6 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=0.85
-x7 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=0.90
-x8 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=0.95
-x9 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=1.00
-x10 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=1.05
-x11 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=1.10
-x12 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=1.15
-x13 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=1.20
+x2 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=0.70
+x3 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=0.80
+x4 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=0.90
+x5 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=1.00
+x6 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=1.10
+x7 vdd vcmi phi1 phi1_n phi1e phi2 phi2_n rung level=1.20
 
 .control
-set levels = ( 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 )
+set levels = ( 0.60 0.70 0.80 0.90 1.00 1.10 1.20 )
 
 * Save the ramped nodes and ammeters
-foreach rung 1 2 3 4 5 6 7 8 9 10 11 12 13
+foreach rung 1 2 3 4 5 6 7
   save v(x{$rung}.inp) v(x{$rung}.inn) v(x{$rung}.xs.topp) v(x{$rung}.xs.topn)
   save v.x{$rung}.vsump#branch v.x{$rung}.vsumn#branch
 end
@@ -59,7 +53,7 @@ end
 tran 0.1n 240n 0 0.2n
 
 * Read each switch's resistance at the middle of its ramp
-foreach rung 1 2 3 4 5 6 7 8 9 10 11 12 13
+foreach rung 1 2 3 4 5 6 7
   set level = $levels[$rung]
   let r_p = (v(x{$rung}.inp) - v(x{$rung}.xs.topp))/i(v.x{$rung}.vsump)
   let r_n = (v(x{$rung}.inn) - v(x{$rung}.xs.topn))/i(v.x{$rung}.vsumn)

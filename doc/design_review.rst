@@ -68,9 +68,11 @@ test is not built, and the item stands in ``signoff/pending``.
      - A planted bootstrap fault moved model and transistors together, so the
        model comparison still passed.
      - blocks
-     - The fault ties a bootstrap capacitor's lower plate to ``vss`` and is
-       caught by the ``sfdr`` row.
-     - Not yet covered: the fault comes with the model.
+     - The fault ties a bootstrap capacitor's lower plate to ``vss``. It is
+       caught by ``switch_input`` on the transistors and by the own row
+       ``model_floor`` on the model.
+     - The faults ``bootstrap_to_vss_switch`` and ``bootstrap_to_vss_model``.
+       With the fault the model's ``sfdr_db`` is 20.0 dB at ``tt``.
    * - R7
      - HD3 from tracking, gain compression and charge injection all land in
        bin 29 of 64 and add by amplitude, to about -64.9 dBc.
@@ -118,7 +120,8 @@ test is not built, and the item stands in ``signoff/pending``.
      - blocks
      - The comparison runs the model with its noise off, and the OTA enters
        the model as its end-of-hold error against held level.
-     - Not yet covered: the model is not built.
+     - ``model`` at ``tt``. ``sfdr_delta_db`` is 3.06 dB, a miss of
+       0.06 dB that is listed in ``signoff/pending``.
    * - S1
      - At ``ff_hot`` the boosted phases can start at once when ``enable``
        rises with ``clk`` high. At ``vcm`` + 0.9 ``vdd`` (2.68 V) they would
@@ -223,14 +226,15 @@ extracted from its layout.
      - The sequencer bench compares its cycle counts with counts written
        into the bench, and the model responds to ``enable`` and
        ``precharge``.
-     - Not yet covered: the sequencer and the model are not built.
+     - The model responds to ``enable`` and ``precharge``. The sequencer
+       part is not yet covered, as the sequencer is not built.
    * - E3
      - A noise deck that reads devices by name cannot run inside the model's
        bench on the extracted core.
      - risks
      - C and Cp are measured electrically, so one deck runs on both netlists.
-     - ``noise`` on the extracted core in the whole run. Its use inside the
-       model's bench is not yet covered, as the model is not built.
+     - ``noise`` on the extracted core in the whole run, and inside the
+       ``model`` bench at ``tt``.
    * - E4
      - A clock gate enabled by ``!sleep`` stops the clock before the
        registers see ``sleep``, so the circuit stays awake.

@@ -47,9 +47,11 @@ since not every leaf is drawn. The Netlist column below says which netlist each
 figure comes from. "Worst" is the worst value over the corners that the row
 names, and "corner" is where it was seen.
 
-Nothing here is signed off. The run ends in `SIGNOFF OPEN`, because the model
-and sequencer rows are not built yet and three own rows miss at the crossing
-corners (see `signoff/pending` and `doc/crossings.rst`).
+Nothing here is signed off. The run ends in `SIGNOFF OPEN`, because the
+sequencer rows are not built yet and three own rows miss at the crossing
+corners (see `signoff/pending` and `doc/crossings.rst`). The model rows were
+added after that run. Their figures come from `make model` at `tt` on this
+tree, in which the model misses `model_sfdr` by 0.06 dB (see `doc/model.rst`).
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
@@ -78,13 +80,24 @@ corners (see `signoff/pending` and `doc/crossings.rst`).
 | `stress_junction` (own row), largest forward bias | at most 0.3 V | 0.259 V | ff_hot (1.98 V) | extracted core |
 | `stress_pair_cold` (own row), the same at -40 °C | at most 2.08 V | 2.123 V, missed | ff_hot at -40 °C | extracted core |
 | `stress_junction_cold` (own row), the same at -40 °C | at most 0.3 V | 0.334 V, missed | ff_hot at -40 °C | extracted core |
-| `model_sfdr`, `logic_*` | see the specification | not measured | | model and sequencer not built |
+| `model_sfdr`, model SFDR against the transistors, 64 points | at most 3 dB | 3.062 dB, missed | tt | model against the extracted core |
+| `model_floor` (own row), model SFDR, noise off | at least 62 dB | 94.18 dB | tt | model |
+| `model_sndr_high`, stretch, 4096 points at 10 MS/s | printed only | 64.32 dB | tt | model |
+| `model_sndr_low`, stretch, 4096 points at 2.5 MS/s | printed only | 65.16 dB | tt | model |
+| `logic_*` | see the specification | not measured | | sequencer not built |
 
 `settle_high` is printed because the 10-bit converter that follows has a 0.78 mV
 step. The `sfdr` bench also prints the second and third harmonics in dBc. Over
 the eight mismatch samples at `tt` the worst `hd2_db` is -104.3 dBc (sample 3),
 and `hd3_db` ranges from -102.0 to -92.8 dBc. The planted fault
 `crossed_flip_outputs` is caught by `function_tt` in the same run.
+
+The planted fault `bootstrap_to_vss` ties the p input switch's bootstrap
+capacitor to `vss` in the schematic and the layout alike. It has two entries,
+`bootstrap_to_vss_switch` on `switch_input` and `bootstrap_to_vss_model` on
+`model_floor`. On a patched copy of the tree the `model` bench at `tt` gave a
+model SFDR of 20.0 dB (the transistors' `sfdr` deck 19.1 dB). Neither entry
+has been through a whole `signoff run` yet.
 
 The drawn core is judged on its own by `signoff run signoff/sampler.toml`, which
 ends in `SIGNOFF PASS`. KLayout and Magic find no DRC error, LVS matches 98
@@ -127,6 +140,7 @@ corner and on `signoff/sampler.toml`, and prints the open items. Other targets:
 | `make layout-png` | Draws `doc/sampler_layout.png` from that GDS with KLayout (`layout/picture.py`) |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `benches/crossings.toml`; the results are in `doc/crossings.rst` |
 | `make accuracy` | Reruns the `sfdr` bench at `reltol` 1e-5 with a 10 ps step and compares it with the normal run |
+| `make model` | Runs the `model` bench at `tt`: the model's block runs, the transistors' `sfdr` deck and the model's records (`doc/model.rst`) |
 
 The last `make accuracy` result (0.714 dB from the normal run at `tt`, in the
 notes on transient accuracy under `doc/`) was made on the earlier schematic
@@ -141,7 +155,8 @@ present OTA.
 | `layout/` | The sampler core's Magic script and the script that draws its picture |
 | `spice/dousamp.spice` | Top level, written by hand, with the estimated wire loads of the routes between the leaves |
 | `benches/` | ngspice decks, one for each bench, and the crossing corners |
-| `measure/` | Tcl measurements: raw-file reader, sampling, spectra, settling, noise groups, over-voltage |
+| `model/` | The real-number SystemVerilog model, its record testbench and the `model` bench's script |
+| `measure/` | Tcl measurements: raw-file reader, sampling, spectra, settling, hold-step parameters, least-squares fits, noise groups, over-voltage |
 | `tests/` | tcltest cases for the measurements, and the planted faults |
 | `signoff/` | The two signoff configurations, the locked limits and the open items |
-| `doc/` | Design review, design notes, crossing runs, transient accuracy and the layout picture |
+| `doc/` | Design review, design notes, the model, crossing runs, transient accuracy and the layout picture |
