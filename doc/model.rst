@@ -70,29 +70,54 @@ starts at ``cm_first_v`` in the first sampled cycle after precharge and falls
 by ``cm_ratio`` at every later rising edge of ``clk``. This is the decay
 that the whole circuit shows after its three-cycle precharge.
 
+Note that the differential output is right from the first hold after the
+bias is up, whatever the precharge. The whole circuit's first sample within
+1 mV comes 397 ns after ``enable`` at 10 MS/s with one to three cycles of
+precharge (``make wake-counts``), which is later than the model's after one
+cycle of precharge.
+
 Parameters
 ----------
 
 Names with the prefix ``high_`` belong to the 10 MS/s range, ``low_`` to the
 2.5 MS/s range. The bench writes them to ``model.params`` in its run folder.
 
-===========================================  ======================================================  ==========================================
-Parameter                                    Meaning                                                 Block run
-===========================================  ======================================================  ==========================================
-``temperature_c``, ``vcm_v``, ``source_ohm``  corner temperature, common mode, source resistance     the corner and the bench harness
-``switch_level_v_K``, ``ron_p_ohm_K``,        input switch on-resistance of each side at 0.6 to       ``benches/model_switch.sp``
-``ron_n_ohm_K``                               1.2 V in 100 mV steps
-``c_sample_f``, ``*_c_parasitic_f``           C and Cp on the summing nodes                           ``benches/noise.sp``
-``*_ota_noise_uv``                            OTA hold noise, integrated                              ``benches/noise.sp``
-``*_bias_start_ns``                           bias settled to 0.1% after ``enable``                   ``benches/biasrun.sp``
-``*_sample_delay_ns``, ``*_hold_delay_ns``    fall of ``clk`` to the fall of ``phi1e`` and the        ``benches/model_hold*.sp``
-                                              rise of ``phi2``
-``*_hold_read_ns``                            rise of ``phi2`` to the read 1 ns before ``clk`` rises  ``benches/model_hold*.sp``
-``*_tau_ns``, ``*_slew_v_per_ns``             settling of the largest step                            ``benches/model_hold*.sp``
-``*_hold_error_order``, ``*_hold_error_cK``   end-of-hold error against held level                    ``benches/model_hold*.sp``
-``*_cm_offset_v``, ``*_cm_first_v``,          output common mode after precharge                      ``benches/model_hold*.sp``
-``*_cm_ratio``
-===========================================  ======================================================  ==========================================
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Block run
+   * - ``temperature_c``, ``vcm_v``, ``source_ohm``
+     - corner temperature, common mode, source resistance
+     - the corner and the bench harness
+   * - ``switch_level_v_K``, ``ron_p_ohm_K``, ``ron_n_ohm_K``
+     - input switch on-resistance of each side at 0.6 to 1.2 V in 100 mV steps
+     - ``benches/model_switch.sp``
+   * - ``c_sample_f``, ``*_c_parasitic_f``
+     - C and Cp on the summing nodes
+     - ``benches/noise.sp``
+   * - ``*_ota_noise_uv``
+     - OTA hold noise, integrated
+     - ``benches/noise.sp``
+   * - ``*_bias_start_ns``
+     - bias settled to 0.1% after ``enable``
+     - ``benches/biasrun.sp``
+   * - ``*_sample_delay_ns``, ``*_hold_delay_ns``
+     - fall of ``clk`` to the fall of ``phi1e`` and to the rise of ``phi2``
+     - ``benches/model_hold.sp``, ``benches/model_hold_low.sp``
+   * - ``*_hold_read_ns``
+     - rise of ``phi2`` to the read 1 ns before ``clk`` rises
+     - the same
+   * - ``*_tau_ns``, ``*_slew_v_per_ns``
+     - settling of the largest step
+     - the same
+   * - ``*_hold_error_order``, ``*_hold_error_cK``
+     - end-of-hold error against held level
+     - the same
+   * - ``*_cm_offset_v``, ``*_cm_first_v``, ``*_cm_ratio``
+     - output common mode after precharge
+     - the same
 
 ``model_switch.sp`` is the ``switches`` deck's input-switch measurement at
 seven levels. ``model_hold.sp`` and ``model_hold_low.sp`` run the whole circuit
@@ -158,14 +183,28 @@ end-of-hold error of -4.88e-4 V/V³ on the 10 MS/s range, which puts the third
 harmonic of the 0.4 V sine at -94.2 dBc, while the transistors' sine record
 shows -97.2 dBc. A least-squares fit that adds the previous sample as a
 further term leaves the cubic term at -4.86e-4, so the difference is not a
-memory of the previous sample in the hold-step run.
+memory of the previous sample in the hold-step run. The 10 MS/s hold-step
+deck was also run once at ``reltol`` 1e-5 with a 10 ps step (20.6 minutes on
+one core, outside the bench), and gave -4.97e-4, so the static term does not
+come from the transient accuracy. The transistors' ``sfdr`` deck was not
+rerun at that accuracy. A fit of the transistors'
+64 held samples against the input at each sampling instant gives an in-phase
+cubic term of -3.08e-4 and a quadrature one (on the cube of the input's
+slope, at the same scale) of -1.52e-4. The transistors' third harmonic thus
+comes partly from the moving input, which a hold-step run with its input at
+rest in each track phase does not show, and the model has no such term.
 
-The bench took 9 min 21 s on one core, of which the transistors' ``sfdr``
-deck took 5 min and each hold-step run about 2 min.
+The bench took 10 min 32 s on one core, on a machine that was running other
+simulations at the same time. The transistors' ``sfdr`` deck took 352 s, the
+two hold-step runs 108 s and 117 s, the switch run 18 s, the noise and bias
+runs 4 s, and the three model records 31 s.
 
 With the planted fault ``bootstrap_to_vss`` applied to a copy of the tree,
 the p input switch's on-resistance rises from 139 Ω at 0.6 V to 82 kΩ at
 1.2 V, against 60 to 65 Ω on the n side, and the model's ``sfdr_db`` falls to
-20.0 dB (the transistors' 19.1 dB), so ``model_floor`` fails. With only the
+20.0 dB (the transistors' 19.1 dB), so ``model_floor`` fails, while
+``sfdr_delta_db`` (0.95 dB) still meets ``model_sfdr``. This was run with
+``signoff sim`` on the patched copy, not through the fault check of a whole
+``signoff run``. With only the
 faulty on-resistance table in an otherwise sound parameter file, the model
 gives 20.7 dB.
