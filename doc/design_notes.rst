@@ -294,8 +294,39 @@ The ``stress`` bench at the crossing of fast transistors, -40 °C and 1.98 V
 is kicked below ``vss``, and 0.334 V of forward bias on the OTA's NMOS sink
 drain (``MSINKN``) at power-down. At ``ff_hot`` the same bench gives 2.074 V
 and 0.259 V. The kicks grow at low temperature, where the switches are faster.
-These are not mended yet. The cases stand as the own rows
-``stress_pair_cold`` and ``stress_junction_cold`` in ``signoff/pending``.
+
+The junction case came from the falling outputs, which pull the OTA's folding
+nodes below ``vss`` through the cascodes once the bias is off. NMOS clamps from
+each folding node to ``vss``, gated by the power-down signal, now hold them,
+and the same run gives 0.254 V.
+
+The pair case comes from the power-down itself. The sequencer lowers
+``enable`` just after a rising edge, so the gated clock cuts the track phase
+short. While the runt ``phi1`` falls, the lower plate falls from the input
+level to ``vss`` and couples through the hold device's gate overlap and the
+routing into the hold node, which reaches -0.143 V before the release PMOS
+(``MI``) pulls it up. The schematic gives 2.064 V at the same crossing, so the
+extra coupling of the drawn routing makes the difference. Three attempts, each
+with ``signoff sim signoff/dousamp.toml stress --corner ff_hot --samples 0
+--at temp=-40`` on the extracted core:
+
+==============================================================  ============
+Change                                                          Pair voltage
+==============================================================  ============
+none                                                            2.1227 V
+hold capacitor 3 by 3 µm (2 by 2 before)                        not drawn
+hold capacitor 3 by 2 µm                                        2.1103 V
+hold capacitor 3 by 2 µm, release PMOS 2 µm wide (1.5 before)   2.1099 V
+==============================================================  ============
+
+The 3 by 3 capacitor does not fit over the first row of the switch, where
+KLayout and Magic report MIM spacing errors (capm.2b, capm.11) and LVS finds it
+shorted to ``vdd``. It gave 2.064 V on the schematic, the same as 2 by 2, which
+shows that the hold capacitor is not the lever. The last change is kept, with
+2.074 V at ``ff_hot`` itself. Keeping the hold node above ``vss`` would need a
+clock gate that lets a started track phase finish, which changes the clock
+generator and every whole-circuit run. The case stands as the own row
+``stress_pair_cold`` in ``signoff/pending`` with its best figure, 2.1099 V.
 
 Sequencer: precharge counts from the wake runs
 ----------------------------------------------
@@ -329,3 +360,48 @@ cycle more, four and three, and raises ``ready`` one cycle after precharge
 falls, once the first settled sample has been held. The co-simulated ``wake``
 is one cycle longer than the bench's, because ``enable`` is registered on the
 first edge after ``sleep`` falls.
+
+Sequencer: routing and power-down current
+-----------------------------------------
+``make flow`` takes the sequencer through the stock OpenROAD flow for
+``sky130hd`` (``flow/sequencer.tcl``) into ``build/flow/run``, and
+``flow/spice.tcl`` then writes the routed netlist with the kit's cell netlists
+to ``build/flow/sequencer.spice``. The ``flow`` bench runs the same script
+again in its own folder and prints the figures of the ``logic_setup``,
+``logic_hold`` and ``logic_route`` rows. The flow repairs and times the slow
+(``ss_100C_1v60``) and fast (``ff_n40C_1v95``) libraries with a 5 % derate,
+on the final extraction. The clock is 100 ns, the rate of the 10 MS/s range,
+and the outputs must settle within 10 ns of the rising edge, as the clock
+generator expects them to change just after it. ``rst_n`` is asynchronous, so
+it is held to 10 ns from the port instead of a recovery check.
+
+The clock tree is built below the gate only, because ``clk`` keeps running in
+power-down and every buffer on it would add to the sleep current. ``clk``
+drives just the gate's latch and AND gate.
+
+===================  ========  =====================================
+Figure               Value     Where
+===================  ========  =====================================
+``setup_slack_ns``   7.521     slow library, ``precharge`` output
+``hold_slack_ns``    0.162     fast library, the clock gate's check
+``violations``       0         routing and antenna
+===================  ========  =====================================
+
+The die is 60 by 60 µm and holds 65 cells besides fill and taps, 12 of them
+registers and one the gate's latch. The flow takes about 130 s on one thread.
+
+The ``pd`` bench places the routed sequencer on ``vdd`` with ``sleep`` high,
+``rst_n`` released after 50 ns and ``clk`` running, and its ``enable`` and
+``precharge`` drive the core. At ``ff_hot``
+(``signoff sim signoff/dousamp.toml pd --corner ff_hot``) ``pd.idd_ua`` is
+0.336 µA against 0.183 µA without the sequencer, so the sequencer draws
+0.153 µA, within the 0.3 µA that the plan gives it. Over the measured
+microsecond ``enable``, ``precharge``, ``ready``, the gate's latch and the gated
+clock stay within 1.2 mV of ``vss``, and the registered power-down state stays
+high.
+
+The kit's cell netlists carry no junction areas, and ``signoff`` simulates its
+own copies of the kit's cells, so the cells' junction leakage is left out. The
+same deck run outside ``signoff``, with each transistor given the junction area
+and perimeter of one finger (0.29 µm of diffusion on each side), read
+0.349 µA, which is 13 nA more.

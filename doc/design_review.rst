@@ -44,7 +44,9 @@ test is not built, and the item stands in ``signoff/pending``.
        after ``rst_n`` with ``sleep`` already high and stays at about 420 µA.
      - blocks
      - ``sleep`` acts as a level and clears the counters, at reset too.
-     - Not yet covered: the sequencer is not built.
+     - Bench ``sequencer`` (row ``logic_bench``): reset with ``sleep`` high,
+       ``sleep`` raised after each edge of both counts, and range changes
+       while running.
    * - R4
      - A rule of ``vdd`` + 10% on every terminal pair forbids the bootstrapped
        switch itself, and a boosted PMOS with its n-well on ``vdd`` would
@@ -137,9 +139,10 @@ test is not built, and the item stands in ``signoff/pending``.
      - ``pd_current`` reads only the analog circuit's ``vdd`` current, while
        the sequencer's gated clock and leakage also flow in power-down.
      - risks
-     - The routed sequencer's sleep current at the fast corner is to be added
-       to ``pd.idd_ua``.
-     - Not yet covered: the sequencer is not built.
+     - The routed sequencer's sleep current at the fast corner is added to
+       ``pd.idd_ua``.
+     - Row ``pd_current``, whose bench simulates the routed sequencer asleep
+       with ``clk`` running (see E5).
 
 Review of the first whole circuit
 ---------------------------------
@@ -226,8 +229,8 @@ extracted from its layout.
      - The sequencer bench compares its cycle counts with counts written
        into the bench, and the model responds to ``enable`` and
        ``precharge``.
-     - The model responds to ``enable`` and ``precharge``. The sequencer
-       part is not yet covered, as the sequencer is not built.
+     - The fault ``precharge_early`` on ``logic_bench``, caught by the counts
+       written into bench ``sequencer``.
    * - E3
      - A noise deck that reads devices by name cannot run inside the model's
        bench on the extracted core.
@@ -241,11 +244,14 @@ extracted from its layout.
      - risks
      - The gate closes from the registered power-down state, and reset is
        asynchronous.
-     - Not yet covered: the sequencer is not built.
+     - Bench ``sequencer``: exactly one edge passes the gate after ``sleep``
+       rises and none after reset in sleep (``logic_bench``), and the Icarus
+       reset test finds no unknown output (``logic_reset``).
    * - E5
      - The flow's power report uses the typical library and reads the
        sequencer's leakage about 3000 times low at 85 °C.
      - risks
      - The routed sequencer is simulated with the kit's cell netlists inside
        ``pd`` at ``ff_hot``.
-     - Not yet covered: the sequencer is not built.
+     - Row ``pd_current``. ``make flow`` writes the routed netlist before
+       ``signoff`` runs.

@@ -47,11 +47,12 @@ since not every leaf is drawn. The Netlist column below says which netlist each
 figure comes from. "Worst" is the worst value over the corners that the row
 names, and "corner" is where it was seen.
 
-Nothing here is signed off. The run ends in `SIGNOFF OPEN`, because the
-sequencer rows are not built yet and three own rows miss at the crossing
-corners (see `signoff/pending` and `doc/crossings.rst`). The model rows were
-added after that run. Their figures come from `make model` at `tt` on this
-tree, in which the model misses `model_sfdr` by 0.06 dB (see `doc/model.rst`).
+Nothing here is signed off. The run ends in `SIGNOFF OPEN`, because own rows
+miss at the crossing corners (see `signoff/pending` and `doc/crossings.rst`).
+The model and sequencer rows were added after that run. The model's figures
+come from `make model` at `tt` on this tree, in which the model misses
+`model_sfdr` by 0.06 dB (see `doc/model.rst`), and the sequencer bench's from
+`signoff sim signoff/dousamp.toml sequencer`.
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
@@ -84,7 +85,8 @@ tree, in which the model misses `model_sfdr` by 0.06 dB (see `doc/model.rst`).
 | `model_floor` (own row), model SFDR, noise off | at least 62 dB | 94.18 dB | tt | model |
 | `model_sndr_high`, stretch, 4096 points at 10 MS/s | printed only | 64.32 dB | tt | model |
 | `model_sndr_low`, stretch, 4096 points at 2.5 MS/s | printed only | 65.16 dB | tt | model |
-| `logic_*` | see the specification | not measured | | sequencer not built |
+| `logic_bench`, `logic_reset`, sequencer bench failures and unknown outputs | at most 0 | 0 and 0 | tt | RTL and model, hand-set model parameters |
+| `logic_setup`, `logic_hold`, `logic_route` | see the specification | not in that run | | routed sequencer |
 
 `settle_high` is printed because the 10-bit converter that follows has a 0.78 mV
 step. The `sfdr` bench also prints the second and third harmonics in dBc. Over
@@ -111,7 +113,8 @@ there.
 ## Using it
 
 You need the tools of the machine's kit image: ngspice 45, xschem, Magic,
-Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+Netgen, KLayout, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the
 project's sign-off command. `signoff` is not part of this repository, but the
 project cannot be signed off without it. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -139,6 +142,7 @@ corner and on `signoff/sampler.toml`, and prints the open items. Other targets:
 | `make layout` | Draws the sampler in Magic from `layout/sampler.tcl` into `build/layout/sampler.gds` |
 | `make layout-png` | Draws `doc/sampler_layout.png` from that GDS with KLayout (`layout/picture.py`) |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `benches/crossings.toml`; the results are in `doc/crossings.rst` |
+| `make flow` | Routes the sequencer through the stock OpenROAD flow into `build/flow/run` and writes its transistor netlist, `build/flow/sequencer.spice`, for the `pd` bench |
 | `make accuracy` | Reruns the `sfdr` bench at `reltol` 1e-5 with a 10 ps step and compares it with the normal run |
 | `make model` | Runs the `model` bench at `tt`: the model's block runs, the transistors' `sfdr` deck and the model's records (`doc/model.rst`) |
 
@@ -151,6 +155,8 @@ present OTA.
 
 | Path | Contents |
 |---|---|
+| `rtl/` | The wake-up sequencer in SystemVerilog |
+| `flow/` | The sequencer's OpenROAD configuration, constraints, figures script and SPICE writer |
 | `xschem/` | Leaf schematics (`bias`, `clockgen`, `sampler`, `ota`), drawn from the device lists in `xschem/draft/` by `xschem/draft/sch.tcl` |
 | `layout/` | The sampler core's Magic script and the script that draws its picture |
 | `spice/dousamp.spice` | Top level, written by hand, with the estimated wire loads of the routes between the leaves |
