@@ -63,6 +63,7 @@ proc compose {deck target overrides} {
     set lines [inline $deck]
     set title [lindex $lines 0]
     set body {}
+    set found {}
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.param\s} $line]} {
             dict for {name value} $overrides {
@@ -74,7 +75,7 @@ proc compose {deck target overrides} {
         lappend body $line
     }
     dict for {name value} $overrides {
-        if {![info exists found] || ![dict exists $found $name]} {
+        if {![dict exists $found $name]} {
             error "$deck has no .param $name to set"
         }
     }
@@ -83,8 +84,9 @@ proc compose {deck target overrides} {
     spit $target $text
 }
 
-# Run one deck in its own folder, where it writes its raw file, and return its "name = number" figures.
-# Any error line, a non-zero exit or a missing figure fails the bench.
+# Run one deck in its own folder, where it writes its raw file, and return
+# its "name = number" figures. Any error line, a non-zero exit or a missing
+# figure fails the bench.
 proc simulate {name deck {overrides {}} {needs {}}} {
     global env root
     set folder [file join $env(SIGNOFF_DIR) $name]
