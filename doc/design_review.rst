@@ -74,7 +74,7 @@ test is not built, and the item stands in ``signoff/pending``.
        caught by ``switch_input`` on the transistors and by the own row
        ``model_floor`` on the model.
      - The faults ``bootstrap_to_vss_switch`` and ``bootstrap_to_vss_model``.
-       With the fault the model's ``sfdr_db`` is 20.0 dB at ``tt``.
+       With the fault the model's ``sfdr_db`` is 19.99 dB at ``tt``.
    * - R7
      - HD3 from tracking, gain compression and charge injection all land in
        bin 29 of 64 and add by amplitude, to about -64.9 dBc.
@@ -122,8 +122,8 @@ test is not built, and the item stands in ``signoff/pending``.
      - blocks
      - The comparison runs the model with its noise off, and the OTA enters
        the model as its end-of-hold error against held level.
-     - ``model`` at ``tt``. ``sfdr_delta_db`` is 3.06 dB, a miss of
-       0.06 dB that is listed in ``signoff/pending``.
+     - ``model`` at ``tt``. ``sfdr_delta_db`` is 4.85 dB, a miss of
+       1.85 dB that is listed in ``signoff/pending``.
    * - S1
      - At ``ff_hot`` the boosted phases can start at once when ``enable``
        rises with ``clk`` high. At ``vcm`` + 0.9 ``vdd`` (2.68 V) they would

@@ -166,45 +166,52 @@ Last run
 The figures below come from the bench at ``tt`` on the extracted sampler core
 (``signoff sim signoff/dousamp.toml model --corner tt``).
 
-=========================  ==========
+=========================  ===========
 Figure                     Value
-=========================  ==========
-``transistor_sfdr_db``     97.244 dB
-``sfdr_db``                94.182 dB
-``sfdr_delta_db``          3.062 dB
-``hd3_db``                 -94.182 dBc
+=========================  ===========
+``transistor_sfdr_db``     98.875 dB
+``sfdr_db``                94.025 dB
+``sfdr_delta_db``          4.850 dB
+``hd3_db``                 -94.025 dBc
 ``sndr_high_db``           64.322 dB
 ``sndr_low_db``            65.156 dB
-=========================  ==========
+=========================  ===========
 
-The model misses ``model_sfdr`` (at most 3 dB) by 0.06 dB. In both records the
+The model misses ``model_sfdr`` (at most 3 dB) by 1.85 dB. In both records the
 largest spur is the third harmonic. The hold-step run gives a cubic
-end-of-hold error of -4.88e-4 V/V³ on the 10 MS/s range, which puts the third
-harmonic of the 0.4 V sine at -94.2 dBc, while the transistors' sine record
-shows -97.2 dBc. A least-squares fit that adds the previous sample as a
-further term leaves the cubic term at -4.86e-4, so the difference is not a
-memory of the previous sample in the hold-step run. The 10 MS/s hold-step
-deck was also run once at ``reltol`` 1e-5 with a 10 ps step (20.6 minutes on
-one core, outside the bench), and gave -4.97e-4, so the static term does not
-come from the transient accuracy. The transistors' ``sfdr`` deck was not
-rerun at that accuracy. A fit of the transistors'
+end-of-hold error of -4.97e-4 V/V³ on the 10 MS/s range, which puts the third
+harmonic of the 0.4 V sine at -94.0 dBc, while the transistors' sine record
+shows -98.9 dBc. A least-squares fit to the same 16 levels that adds the
+previous sample as a further term leaves the cubic term at -4.95e-4, so the
+difference is not a memory of the previous sample. A fit of the transistors'
 64 held samples against the input at each sampling instant gives an in-phase
-cubic term of -3.08e-4 and a quadrature one (on the cube of the input's
-slope, at the same scale) of -1.52e-4. The transistors' third harmonic thus
-comes partly from the moving input, which a hold-step run with its input at
-rest in each track phase does not show, and the model has no such term.
+cubic term of -2.77e-4 and a quadrature one (on the cube of the input's slope,
+at the same scale) of -0.64e-4. The transistors' third harmonic thus depends
+on the moving input, which a hold-step run with its input at rest in each
+track phase does not show. Because the two sides cancel every even term of a
+side's error in level and slope, such a term must be odd in them, for
+example an on-resistance that moves with the square of the slope, and the
+model has no such term.
 
-The bench took 10 min 32 s on one core, on a machine that was running other
-simulations at the same time. The transistors' ``sfdr`` deck took 352 s, the
-two hold-step runs 108 s and 117 s, the switch run 18 s, the noise and bias
-runs 4 s, and the three model records 31 s.
+On the circuit before the enlarged hold capacitors of the switches and the
+clamped folding nodes of the OTA, the same bench gave 97.244 dB for the
+transistors, 94.182 dB for the model and 3.062 dB apart. There the 10 MS/s
+hold-step deck was also run once at ``reltol`` 1e-5 with a 10 ps step (20.6
+minutes on one core, outside the bench), and its cubic term was -4.97e-4
+against -4.88e-4 at the bench's accuracy, so the static term does not come
+from the transient accuracy. The transistors' ``sfdr`` deck was not rerun at
+that accuracy.
+
+The bench took 8 min 34 s on one core, on a machine that was running other
+simulations at the same time. The transistors' ``sfdr`` deck took 270 s, the
+two hold-step runs 97 s and 85 s, the switch run 25 s, the noise and bias
+runs 6 s, and the three model records 28 s.
 
 With the planted fault ``bootstrap_to_vss`` applied to a copy of the tree,
-the p input switch's on-resistance rises from 139 Ω at 0.6 V to 82 kΩ at
+the p input switch's on-resistance rises from 139 Ω at 0.6 V to 83 kΩ at
 1.2 V, against 60 to 65 Ω on the n side, and the model's ``sfdr_db`` falls to
-20.0 dB (the transistors' 19.1 dB), so ``model_floor`` fails, while
+19.99 dB (the transistors' 19.05 dB), so ``model_floor`` fails, while
 ``sfdr_delta_db`` (0.95 dB) still meets ``model_sfdr``. This was run with
 ``signoff sim`` on the patched copy, not through the fault check of a whole
-``signoff run``. With only the
-faulty on-resistance table in an otherwise sound parameter file, the model
-gives 20.7 dB.
+``signoff run``. With only the faulty on-resistance table in an otherwise
+sound parameter file (on the earlier circuit), the model gives 20.7 dB.

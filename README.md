@@ -51,7 +51,7 @@ Nothing here is signed off. The run ends in `SIGNOFF OPEN`, because own rows
 miss at the crossing corners (see `signoff/pending` and `doc/crossings.rst`).
 The model and sequencer rows were added after that run. The model's figures
 come from `make model` at `tt` on this tree, in which the model misses
-`model_sfdr` by 0.06 dB (see `doc/model.rst`), and the sequencer bench's from
+`model_sfdr` by 1.85 dB (see `doc/model.rst`), and the sequencer bench's from
 `signoff sim signoff/dousamp.toml sequencer`.
 
 | Row | Limit | Worst | Corner | Netlist |
@@ -81,8 +81,8 @@ come from `make model` at `tt` on this tree, in which the model misses
 | `stress_junction` (own row), largest forward bias | at most 0.3 V | 0.259 V | ff_hot (1.98 V) | extracted core |
 | `stress_pair_cold` (own row), the same at -40 °C | at most 2.08 V | 2.123 V, missed | ff_hot at -40 °C | extracted core |
 | `stress_junction_cold` (own row), the same at -40 °C | at most 0.3 V | 0.334 V, missed | ff_hot at -40 °C | extracted core |
-| `model_sfdr`, model SFDR against the transistors, 64 points | at most 3 dB | 3.062 dB, missed | tt | model against the extracted core |
-| `model_floor` (own row), model SFDR, noise off | at least 62 dB | 94.18 dB | tt | model |
+| `model_sfdr`, model SFDR against the transistors, 64 points | at most 3 dB | 4.850 dB, missed | tt | model against the extracted core |
+| `model_floor` (own row), model SFDR, noise off | at least 62 dB | 94.03 dB | tt | model |
 | `model_sndr_high`, stretch, 4096 points at 10 MS/s | printed only | 64.32 dB | tt | model |
 | `model_sndr_low`, stretch, 4096 points at 2.5 MS/s | printed only | 65.16 dB | tt | model |
 | `logic_bench`, `logic_reset`, sequencer bench failures and unknown outputs | at most 0 | 0 and 0 | tt | RTL and model, hand-set model parameters |
@@ -98,7 +98,7 @@ The planted fault `bootstrap_to_vss` ties the p input switch's bootstrap
 capacitor to `vss` in the schematic and the layout alike. It has two entries,
 `bootstrap_to_vss_switch` on `switch_input` and `bootstrap_to_vss_model` on
 `model_floor`. On a patched copy of the tree the `model` bench at `tt` gave a
-model SFDR of 20.0 dB (the transistors' `sfdr` deck 19.1 dB). Neither entry
+model SFDR of 19.99 dB (the transistors' `sfdr` deck 19.05 dB). Neither entry
 has been through a whole `signoff run` yet.
 
 The drawn core is judged on its own by `signoff run signoff/sampler.toml`, which
