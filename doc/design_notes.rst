@@ -409,3 +409,20 @@ own copies of the kit's cells, so the cells' junction leakage is left out. The
 same deck run outside ``signoff``, with each transistor given the junction area
 and perimeter of one finger (0.29 µm of diffusion on each side), read
 0.349 µA, which is 13 nA more.
+
+Model: first track phase after precharge skipped
+------------------------------------------------
+The sequencer bench first reported 16 failures, all of the held output at the
+rise of ``ready``. The model started a track phase only at a rising ``clk``
+edge with ``precharge`` already low. The sequencer lowers ``precharge`` just
+after that edge, so the model skipped the track phase in which it falls,
+which the clock generator does run (in the co-simulated ``wake``,
+``precharge`` falls at 611 ns and the first settled sample is read at
+709 ns). The model now starts tracking when ``precharge`` falls while ``clk``
+is high, and the bench gives no failure.
+
+Model: fits in integer arithmetic
+---------------------------------
+The polynomial fit of the end-of-hold error divided in integers when the
+levels were whole numbers, and a test with whole-number levels caught it. The
+fit now works in floating point throughout.

@@ -202,6 +202,28 @@ against -4.88e-4 at the bench's accuracy, so the static term does not come
 from the transient accuracy. The transistors' ``sfdr`` deck was not rerun at
 that accuracy.
 
+Three attempts were made to bring the model within 3 dB, and none was kept:
+
+==============================================================  ===============
+Attempt                                                         Cubic term
+==============================================================  ===============
+bench as it stands, 16 levels at rest                           -4.97e-4 V/V³
+previous sample added to the fit as a further term              -4.95e-4 V/V³
+hold-step deck at ``reltol`` 1e-5 and a 10 ps step              -4.97e-4 V/V³
+input moving in track (a 0.4 V sine at 29/64 of the clock in    -6.58e-4 V/V³
+the hold-step deck), fitted with a term in its slope
+==============================================================  ===============
+
+The third row ran on the earlier circuit, against -4.88e-4 at the bench's
+accuracy. The last ran ``benches/model_hold.sp`` with the sine in place of the
+stepped levels, outside the bench, on the composed deck of the model bench's
+run at ``tt``. Its slope term is a timing offset of 0.32 ns, and what is left
+of the cubic would put the model's third harmonic at about -91 dBc, further
+from the transistors. For a single sine the cube of the level and the level
+times the square of the slope cannot be told apart, so one moving-input run
+cannot separate them, and no further model term was added. The row stands as
+missed in ``signoff/pending`` with its best figure, 4.85 dB.
+
 The bench took 8 min 34 s on one core, on a machine that was running other
 simulations at the same time. The transistors' ``sfdr`` deck took 270 s, the
 two hold-step runs 97 s and 85 s, the switch run 25 s, the noise and bias
