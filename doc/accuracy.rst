@@ -11,11 +11,8 @@ settings and again as ``sfdr_fine`` (the same deck at ``reltol`` 1e-5 and a
 Last run
 --------
 
-``make accuracy`` at ``tt``, on the schematic netlists of the four leaves,
-nominal devices (``--samples 0``), with the first OTA (1.25 times its first
-sizing). The sampler has since been drawn and the OTA resized, and ``make
-accuracy`` has not been rerun on the extracted core and the present OTA, so
-this record speaks for the earlier design only:
+``make accuracy`` at ``tt`` on the present design, with the sampler extracted
+from its layout, nominal devices (``--samples 0``):
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +23,29 @@ this record speaks for the earlier design only:
      - ``cm_error_mv``
      - ``power_mw``
    * - ``signoff sim signoff/dousamp.toml sfdr --corner tt --samples 0``
-     - 89.775
-     - 88.306
-     - -1.629
-     - 0.65911
+     - 98.875
+     - 91.232
+     - -7.116
+     - 0.96338
    * - ``signoff sim signoff/dousamp.toml sfdr_fine --corner tt``
-     - 90.489
-     - 89.012
-     - -1.725
-     - 0.6592
+     - 97.564
+     - 92.529
+     - -7.156
+     - 0.96343
 
-The two ``sfdr_db`` figures are 0.714 dB apart, within the 1 dB allowed
-(``ACCURACY AGREES``). The fine run took 23 minutes on one core, the normal run
-2 minutes. Only ``tt`` was rerun; the other corners and the mismatch samples
-were not rerun at the tight settings.
+The two ``sfdr_db`` figures are 1.311 dB apart, against the 1 dB allowed, so
+``make accuracy`` fails (``ACCURACY FAIL``). In both runs the largest spur is
+the third harmonic, near -98 dBc, where the held samples differ from a pure
+tone by about 10 µV. At the corner that sets the ``sfdr`` row (83.46 dB at
+``ss_hot``) the margin over 62 dB is 21 dB, so the settings do not decide that
+row, but they do move the comparison with the model, whose ``sfdr_delta_db``
+would be 3.54 dB against the tight run. The miss stands in
+``signoff/pending``. The fine run took 58 minutes on one core while the other
+cores ran CI, the normal run about 4 minutes. Only ``tt`` was rerun.
+
+Earlier run
+-----------
+
+On the schematic netlists of the four leaves with the first OTA (1.25 times its
+first sizing), the same target gave 89.775 dB at the project's settings and
+90.489 dB at the tight settings, 0.714 dB apart (``ACCURACY AGREES``).

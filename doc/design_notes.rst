@@ -338,18 +338,18 @@ and ``wake_counts_low`` (2.5 MS/s) with one to four cycles of precharge at
 power-down just after a rising edge and prints the time from the release to
 the first sample that stays within 1 mV of its steady value.
 
-=========  =====  ==========  ==========  ==========
-Range      Cycles ``ss_cold`` ``ss_hot``  ``ff_hot``
-=========  =====  ==========  ==========  ==========
-10 MS/s    1      397.1 ns    397.1 ns    397.1 ns
-10 MS/s    2      397.1 ns    397.1 ns    397.1 ns
-10 MS/s    3      397.1 ns    397.1 ns    397.1 ns
-10 MS/s    4      497.1 ns    497.1 ns    497.1 ns
-2.5 MS/s   1      1197.1 ns   1197.1 ns   1197.1 ns
-2.5 MS/s   2      1197.1 ns   1197.1 ns   1197.1 ns
-2.5 MS/s   3      1597.1 ns   1597.1 ns   1597.1 ns
-2.5 MS/s   4      1997.1 ns   1997.1 ns   1997.1 ns
-=========  =====  ==========  ==========  ==========
+=========  ======  ===========  ==========  ==========
+Range      Cycles  ``ss_cold``  ``ss_hot``  ``ff_hot``
+=========  ======  ===========  ==========  ==========
+10 MS/s    1       397.1 ns     397.1 ns    397.1 ns
+10 MS/s    2       397.1 ns     397.1 ns    397.1 ns
+10 MS/s    3       397.1 ns     397.1 ns    397.1 ns
+10 MS/s    4       497.1 ns     497.1 ns    497.1 ns
+2.5 MS/s   1       1197.1 ns    1197.1 ns   1197.1 ns
+2.5 MS/s   2       1197.1 ns    1197.1 ns   1197.1 ns
+2.5 MS/s   3       1597.1 ns    1597.1 ns   1597.1 ns
+2.5 MS/s   4       1997.1 ns    1997.1 ns   1997.1 ns
+=========  ======  ===========  ==========  ==========
 
 On the full bias the first settled sample comes four cycles after the release
 with any precharge up to three cycles, so one or two cycles of precharge leave

@@ -7,8 +7,7 @@ second reading of the plan against the specification. Each row gives the case
 that fails, its severity, the fix taken into the plan, and the test or run
 that covers it now. The figures in the failing cases are the review's own estimates
 from the plan, not simulation results; the runs that now cover each case are
-in the last column. "Not yet covered" means that the part which carries the
-test is not built, and the item stands in ``signoff/pending``.
+in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +204,7 @@ extracted from its layout.
      - risks
      - The own figure ``settle_high``, printed at every corner, and the
        noise attempts judged on it.
-     - ``settle_high`` in the whole run: 0.409 mV at ``ss_hot``.
+     - ``settle_high`` in the whole run: 0.417 mV at ``ss_hot``.
    * - D6
      - ``wake`` reads 397.1 ns at every corner because the bench holds
        precharge for three cycles, so the figure measures the bench.

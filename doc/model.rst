@@ -202,6 +202,10 @@ against -4.88e-4 at the bench's accuracy, so the static term does not come
 from the transient accuracy. The transistors' ``sfdr`` deck was not rerun at
 that accuracy.
 
+Against the transistors' ``sfdr`` deck at ``reltol`` 1e-5 with a 10 ps step
+(97.564 dB, ``make accuracy``) the gap is 3.54 dB, so the miss does not come
+from the transient accuracy of the transistor run alone.
+
 Three attempts were made to bring the model within 3 dB, and none was kept:
 
 ==============================================================  ===============

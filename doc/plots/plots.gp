@@ -12,7 +12,8 @@ set xlabel "bin"
 set ylabel "dBc"
 set xrange [0:32]
 set yrange [-140:5]
-plot tables.'/sfdr.spectrum' using 1:2 with impulses lw 2 title "transistors"
+# Draw each bin as a bar up from the bottom of the axis, since impulses start at 0 dBc
+plot tables.'/sfdr.spectrum' using 1:(-140):(0):($2+140) with vectors nohead lw 2 title "transistors"
 
 # 4096-point model spectra on both ranges
 set output out.'/model_spectra.png'

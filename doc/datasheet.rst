@@ -1,0 +1,295 @@
+Dousamp datasheet
+=================
+
+Dousamp is a differential bootstrapped track-and-hold for the diagnostics ADC
+of a burst-mode optical receiver, on SKY130 with 1.8 V devices only. It samples
+a 0.8 Vpp differential input at 10 MS/s, or at 2.5 MS/s on a quarter of its
+bias, and holds each sample on a flip-around capacitor pair for the ADC that
+follows. Between bursts it powers down to leakage, and a synthesised wake-up
+sequencer brings it back. Every figure is untrimmed.
+
+Design
+------
+
+Each input drives a bootstrapped NMOS switch, whose own capacitor holds its
+gate-source voltage near ``vdd`` over the whole input range, into the
+input-side plate of a 1 pF MIM capacitor (16 unit capacitors in a
+common-centroid array). In track (``clk`` high) bottom-plate switches hold the
+other plate at ``vcmi``, about 0.35 V, and the fall of the early phase
+``phi1e`` is the sampling instant. In hold, bootstrapped flip-around switches
+join each input-side plate to the output of the same sign, so ``outp - outn``
+equals the sampled ``inp - inn``. A fully differential folded-cascode OTA with
+a PMOS input pair and switched-capacitor common-mode feedback drives the
+outputs, each loaded with 0.5 pF.
+
+A cascode-mirror bias generator fed by ``iref`` sets every current and scales
+the OTA and CMFB currents to a quarter on the low range. The clock generator
+gates ``clk``, makes the non-overlapping phases and the early ``phi1e``, and
+boosts the phases of the output reset, CMFB and ``vcm`` tie switches to about
+``vcm`` + 0.9 ``vdd``, since no plain switch conducts near 0.9 V at the slow
+and cold corner.
+
+::
+
+    sleep range rst_n clk
+      |     |     |    |
+    +-------------------+ enable, precharge
+    | sequencer         |-------------------------+      ready
+    | (SystemVerilog)   |-------------------------|------->
+    +-------------------+                         |
+     vcm  iref  range                             v        clk
+      |     |     |                     +-------------------+
+      |   +------------------+          | clockgen          |
+      |   | bias             |--------->| gate, non-overlap,|
+      |   | x1 or x1/4, vcmi |          | early phi1e, boost|
+      |   +------------------+          +-------------------+
+      |        | bias currents, vcmi        | phases
+      v        v                            v
+         +---------------------+ sump/sumn +------------------+
+    inp -| sampler (drawn)     |---------->| ota              |--> outp
+    inn -| bootstrapped input  |<----------| folded cascode,  |--> outn
+         | and flip-around     | outp/outn | SC-CMFB          |
+         | switches, 2 x 1 pF  |           |                  |
+         +---------------------+           +------------------+
+
+The sampler is drawn in Magic (``layout/sampler.tcl``) and every whole-circuit
+figure below is simulated on its extraction. The bias, the clock generator and
+the OTA are simulated from their schematics with estimated wire loads.
+
+.. image:: sampler_layout.png
+   :alt: Sampler layout, 198.0 by 104.5 um
+
+Ports
+-----
+
+Track-and-hold ``dousamp`` (``spice/dousamp.spice``):
+
+=============  =========  ============================================================================
+Port           Direction  Function
+=============  =========  ============================================================================
+``vdd``        supply     1.62 to 1.98 V
+``vss``        supply     ground
+``inp``        input      positive input, 0.8 Vpp differential around ``vcm``, from 100 Ω
+``inn``        input      negative input
+``outp``       output     held positive output, 0.5 pF load
+``outn``       output     held negative output, 0.5 pF load
+``vcm``        input      0.9 V common-mode reference from the ADC
+``iref``       input      10 µA sunk into the pin in every state
+``clk``        input      sampling clock, high is track
+``enable``     input      1 runs the bias, from the sequencer
+``precharge``  input      1 holds the common-mode loop in precharge, from the sequencer
+``range``      input      0 is the 10 MS/s range on full bias, 1 the 2.5 MS/s range on a quarter of it
+=============  =========  ============================================================================
+
+Wake-up sequencer ``sequencer`` (``rtl/sequencer.sv``):
+
+=============  =========  =====================================================
+Port           Direction  Function
+=============  =========  =====================================================
+``clk``        input      the sampling clock
+``rst_n``      input      asynchronous reset, active low
+``sleep``      input      1 requests power-down, synchronous to ``clk``
+``range``      input      as on ``dousamp``, synchronous to ``clk``
+``enable``     output     to ``dousamp``
+``precharge``  output     to ``dousamp``
+``ready``      output     1 once the first settled sample has been held
+=============  =========  =====================================================
+
+Modes
+-----
+
+======  =========  ==========================================================
+enable  precharge  Mode
+======  =========  ==========================================================
+0       any        Power-down. The bias is off, ``clk`` is gated, the outputs
+                   are pulled to ``vss``.
+1       1          Precharge. The bias runs and the outputs are tied to
+                   ``vcm`` while the common-mode loop charges. No sample is
+                   taken.
+1       0          Run. The first track phase starts at the next rising
+                   ``clk`` edge.
+======  =========  ==========================================================
+
+You control the modes through the sequencer. While ``sleep`` is high, at reset
+too, it holds power-down and clears its counters. In power-down it gates its
+own clock, so it draws only leakage. Once ``sleep`` falls it raises ``enable``
+and ``precharge`` together at the next rising edge, lowers ``precharge`` after
+a count that depends on ``range``, and raises ``ready`` one cycle later. A
+change of ``range`` while running starts the precharge over. Every output
+changes just after a rising ``clk`` edge, as the clock generator expects.
+
+==========  ==========  ==================  ================  ===========
+Range       Clock       ``enable`` rises    ``precharge``     ``ready``
+                                            falls             rises
+==========  ==========  ==================  ================  ===========
+0           10 MHz      1 cycle             5 cycles          6 cycles
+1           2.5 MHz     1 cycle             4 cycles          5 cycles
+==========  ==========  ==================  ================  ===========
+
+The counts are rising ``clk`` edges after the fall of ``sleep``, the first of
+which raises ``enable``. In the co-simulated ``wake`` run at 10 MS/s
+(``signoff run signoff/dousamp.toml``, every corner) ``sleep`` falls at
+112.1 ns, just after an edge, ``enable`` rises at 211.2 ns (211.3 ns at the
+slow corners), ``precharge`` falls at 611.1 ns and ``ready`` rises at
+711.1 ns.
+The counts are one cycle above the shortest precharge whose first sample
+settled within 1 mV at ``ss_cold``, ``ss_hot`` and ``ff_hot`` in the wake-count
+runs (``make wake-counts``, recorded in the design notes).
+
+.. image:: wake.png
+   :alt: Wake-up with enable, precharge and ready
+
+Operating conditions
+--------------------
+
+The figures hold over the conditions below. Each condition names the run that
+shows it.
+
+==========================  ==================  ==================================
+Condition                   Range               Run
+==========================  ==================  ==================================
+Supply ``vdd``              1.62 to 1.98 V      every row at ``ss_cold``,
+                                                ``ss_hot`` (1.62 V) and
+                                                ``ff_hot`` (1.98 V)
+Temperature                 -40 to 85 °C        the same corners
+Clock                       10 MHz on range 0,  ``sfdr`` and ``settle`` at every
+                            2.5 MHz on range 1  corner
+Clock duty cycle            40 to 60 %          ``make conditions``
+Reference current ``iref``  10 µA ± 10 %        ``make conditions``
+Input common mode           0.8 to 1.0 V        ``make conditions``
+Input source                100 Ω each side     every whole-circuit bench
+Output load                 0.5 pF each side    every whole-circuit bench
+==========================  ==================  ==================================
+
+``make conditions`` runs ``sfdr`` at ``ss_hot`` on the extracted core with each
+condition at both ends of its range (``signoff sim signoff/dousamp.toml sfdr
+--corner ss_hot --samples 0 --at NAME=VALUES``):
+
+=========================  ========  =========
+Condition                  Value     SFDR
+=========================  ========  =========
+Duty cycle                 40 %      84.12 dB
+Duty cycle                 60 %      68.12 dB
+``iref``                   9 µA      77.37 dB
+``iref``                   11 µA     85.20 dB
+Input common mode          0.8 V     83.70 dB
+Input common mode          1.0 V     83.38 dB
+=========================  ========  =========
+
+At 60 % duty the hold phase is 40 ns, so the margin over 62 dB shrinks to
+6.1 dB. Below 40 % duty was not run.
+
+Results
+-------
+
+Every figure below comes from one run of ``make check`` on a clean clone,
+which runs ``signoff run signoff/dousamp.toml`` over the corners that each row
+names. "Worst" is the worst value over those corners, and "Corner" is where it
+was seen. Whole-circuit rows simulate the sampler as extracted from its
+layout (capacitance only) with the bias, clock generator and OTA as
+schematics. "Schematic" rows simulate the leaf named in the row from its
+schematic, and the model rows come from the ``model`` bench.
+
+==============================  ============  ================  =======================  ================================
+Row                             Limit         Worst             Corner                   Source
+==============================  ============  ================  =======================  ================================
+``function_tt``                 ≤ 5 mV        0.581 mV          ``tt``                   extracted core
+``function``                    ≤ 5 mV        1.090 mV          ``ss_hot``               extracted core
+``sfdr``                        ≥ 62 dB       83.46 dB          ``ss_hot``               extracted core
+``sfdr_mismatch``               ≥ 62 dB       93.77 dB          ``tt``, sample 8         extracted core
+``sfdr_68`` (stretch)           ≥ 68 dB       98.88 dB          ``tt``                   extracted core
+``power``                       ≤ 1.2 mW      0.963 mW          ``tt``                   extracted core
+``noise`` (estimate)            ≤ 250 µV      207.5 µV          ``ff_hot``               hold loop, extracted
+``pm``                          ≥ 55°         81.6°             ``ff_hot``, low range    hold loop, extracted
+``pm_cm``                       ≥ 45°         77.0°             ``ss_cold``, high range  hold loop, extracted
+``settle_low``                  ≤ 0.5 mV      0.0101 mV         ``ss_hot``               extracted core
+``settle_high`` (own)           printed only  0.417 mV          ``ss_hot``               extracted core
+``wake``                        ≤ 1000 ns     597.1 ns          every corner             extracted core, RTL
+``wake_400`` (stretch)          ≤ 400 ns      597.1 ns, missed  every corner             extracted core, RTL
+``startup``                     ≤ 2000 ns     509.1 ns          every corner             extracted core, RTL
+``pd_current``                  ≤ 2 µA        0.336 µA          ``ff_hot``               extracted core, routed sequencer
+``switch_input`` (own)          ≤ 150 Ω       97.1 Ω            ``ss_hot``               extracted core
+``switch_flip`` (own)           ≤ 500 Ω       266.4 Ω           ``ss_hot``               extracted core
+``ota_gain`` (own)              ≥ 66 dB       66.79 dB          ``ff_hot``               schematic
+``ota_gain_lowv`` (own)         ≥ 66 dB       65.45 dB, missed  ``ff_hot``, 1.62 V       schematic
+``clock_gap`` (own)             ≥ 0.5 ns      0.664 ns          ``ff_hot``               schematic
+``clock_lead`` (own)            ≥ 0.3 ns      0.356 ns          ``ff_hot``               schematic
+``stress_pair`` (own)           ≤ 2.08 V      2.074 V           ``ff_hot``               extracted core
+``stress_junction`` (own)       ≤ 0.3 V       0.259 V           ``ff_hot``               extracted core
+``stress_pair_cold`` (own)      ≤ 2.08 V      2.110 V, missed   ``ff_hot``, -40 °C       extracted core
+``stress_junction_cold`` (own)  ≤ 0.3 V       0.254 V           ``ff_hot``, -40 °C       extracted core
+``model_sfdr``                  ≤ 3 dB        4.85 dB, missed   ``tt``                   model against extracted core
+``model_floor`` (own)           ≥ 62 dB       94.03 dB          ``tt``                   model
+``model_sndr_high``             printed only  64.32 dB          ``tt``                   model
+``model_sndr_low``              printed only  65.16 dB          ``tt``                   model
+``logic_bench``                 0 failures    0                 none                     RTL and model
+``logic_reset``                 0 unknowns    0                 none                     RTL
+``logic_setup``                 ≥ 0 ns        7.521 ns          slow library             routed sequencer
+``logic_hold``                  ≥ 0 ns        0.162 ns          fast library             routed sequencer
+``logic_route``                 0 violations  0                 none                     routed sequencer
+==============================  ============  ================  =======================  ================================
+
+``wake`` and ``startup`` co-simulate the sequencer's RTL in Icarus with the
+transistors, and the wake time counts from the fall of ``sleep``. ``noise`` is
+an estimate from ``.noise`` of the hold loop plus the sampled kT/C term,
+because ngspice has no periodic noise analysis. In the mismatch run at ``tt``
+the second harmonic is at most -99.0 dBc (sample 5) and the third between
+-101.1 and -93.8 dBc.
+
+Not met and not run
+-------------------
+
+Three rows miss, and the run ends in ``SIGNOFF OPEN`` with each listed in
+``signoff/pending`` with its best figure and three recorded attempts:
+
+* ``model_sfdr``: the model's third harmonic comes from the static
+  end-of-hold error of a hold-step run and is 4.85 dB above the transistors',
+  whose distortion depends on the moving input. The model is pessimistic, so
+  its SNDR figures are lower bounds. The attempts are in the model's notes.
+* ``ota_gain_lowv``: the OTA's gain is 65.45 dB with fast transistors at
+  85 °C and 1.62 V, 0.55 dB under the plan's 66 dB. ``sfdr`` at that crossing
+  is 87.7 dB on the extracted core, so the output does not show it.
+* ``stress_pair_cold``: with fast transistors at -40 °C and 1.98 V the input
+  switch's hold-release PMOS sees 2.110 V, 30 mV over 2.08 V, for about
+  0.1 ns at each power-down that cuts a track phase short. At 85 °C the
+  same device stays within the limit.
+
+The ``wake_400`` stretch figure is missed. The sequencer adds one cycle by
+registering ``enable`` and holds precharge one cycle above the shortest
+count that settles, so the first settled sample comes 597.1 ns after the fall
+of ``sleep``.
+
+The transient accuracy check (``make accuracy``) misses too. At ``tt`` the
+``sfdr`` bench gives 98.88 dB at the project's settings and 97.56 dB at
+``reltol`` 1e-5 with a 10 ps step, 1.31 dB apart against the 1 dB allowed.
+Both figures lie far above the 62 dB limit, and the worst corner has 21 dB of
+margin, but the model comparison moves with them.
+
+The crossing corners (``make crossings``) were run once, outside CI, as
+recorded in the crossing runs. The low range was not co-simulated with the
+sequencer, which the ``sequencer`` bench checks on the model alone. The
+bias, clock generator and OTA are not drawn, so their figures carry no
+layout parasitics beyond the estimated wire loads.
+
+Plots
+-----
+
+The 64-point spectrum on the extracted core at ``tt`` (``sfdr`` bench):
+
+.. image:: sfdr_spectrum.png
+   :alt: 64-point output spectrum, extracted core, tt
+
+The model's 4096-point spectra on both ranges (``model`` bench, ``tt``, noise
+on):
+
+.. image:: model_spectra.png
+   :alt: 4096-point model spectra, both ranges
+
+Hold settling at 10 MS/s on the full range (``settle_high`` bench, ``tt``):
+
+.. image:: settle.png
+   :alt: Hold settling of a 0.8 V step
+
+``make plots`` draws these from the run folders of the last ``signoff run
+signoff/dousamp.toml`` with ``doc/plots/tables.tcl`` and
+``doc/plots/plots.gp``. It needs gnuplot (Debian's ``gnuplot-nox``).

@@ -37,41 +37,40 @@ so `outp - outn` equals the sampled `inp - inn`.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/dousamp.toml` (what
-`make check` runs) on this tree. Every whole-circuit bench simulates the sampler
-as extracted from its drawn layout (`layout/sampler.tcl`, capacitance only),
-under the hand-written top with the schematic netlists of `bias`, `clockgen` and
-`ota`. That run's notes name those three leaves as the cells simulated from
-their schematics. Its table marks every whole-circuit row "on the schematic",
-since not every leaf is drawn. The Netlist column below says which netlist each
+The figures below come from one run of `.ci/run` (which runs `make check`,
+and with it `signoff run signoff/dousamp.toml` over every corner) on a clean
+clone of this tree. Every whole-circuit bench simulates the sampler as
+extracted from its drawn layout (`layout/sampler.tcl`, capacitance only), under
+the hand-written top with the schematic netlists of `bias`, `clockgen` and
+`ota`. That run's table marks every whole-circuit row "on the schematic", since
+not every leaf is drawn. The Netlist column below says which netlist each
 figure comes from. "Worst" is the worst value over the corners that the row
-names, and "corner" is where it was seen.
+names, and "corner" is where it was seen. The datasheet (`doc/datasheet.rst`)
+gives the same table as a user guide.
 
-Nothing here is signed off. The run ends in `SIGNOFF OPEN`, because own rows
-miss at the crossing corners (see `signoff/pending` and `doc/crossings.rst`).
-The model and sequencer rows were added after that run. The model's figures
-come from `make model` at `tt` on this tree, in which the model misses
-`model_sfdr` by 1.85 dB (see `doc/model.rst`), and the sequencer bench's from
-`signoff sim signoff/dousamp.toml sequencer`.
+Nothing here is signed off. The run ends in `SIGNOFF OPEN`, because three rows
+miss: `model_sfdr`, and the own rows `ota_gain_lowv` and `stress_pair_cold` at
+the crossing corners. Each stands in `signoff/pending` with its best figure
+and three recorded attempts.
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
 | `function_tt`, held output against sampled input | at most 5 mV | 0.581 mV | tt | extracted core |
 | `function`, the same at every corner | at most 5 mV | 1.090 mV | ss_hot | extracted core |
-| `sfdr`, 10 MS/s, input at 31/64 fs, 64 points | at least 62 dB | 84.06 dB | ss_hot | extracted core |
-| `sfdr_mismatch`, 8 fixed-seed samples | at least 62 dB | 92.78 dB | tt, sample 4 | extracted core |
-| `sfdr_68`, stretch | at least 68 dB | 98.75 dB | tt | extracted core |
+| `sfdr`, 10 MS/s, input at 31/64 fs, 64 points | at least 62 dB | 83.46 dB | ss_hot | extracted core |
+| `sfdr_mismatch`, 8 fixed-seed samples | at least 62 dB | 93.77 dB | tt, sample 8 | extracted core |
+| `sfdr_68`, stretch | at least 68 dB | 98.88 dB | tt | extracted core |
 | `power` at 10 MS/s | at most 1.2 mW | 0.963 mW | tt | extracted core |
 | `noise`, held differential output noise at 85 °C (estimate) | at most 250 µV | 207.5 µV | ff_hot | extracted core in the hold loop |
 | `pm`, differential hold loop, both ranges | at least 55° | 81.6° | ff_hot, 2.5 MS/s range | extracted core in the hold loop |
 | `pm_cm`, common-mode loop, both ranges | at least 45° | 77.0° | ss_cold, 10 MS/s range | extracted core in the hold loop |
-| `settle_low`, 0.8 V step at 2.5 MS/s, low range | at most 0.5 mV | 0.0097 mV | ss_hot | extracted core |
-| `wake`, release to first sample within 1 mV | at most 1000 ns | 397.1 ns | every corner | extracted core, enable from the bench |
-| `wake_400`, stretch | at most 400 ns | 397.1 ns | every corner | extracted core, enable from the bench |
-| `pd_current`, power-down supply current | at most 2 µA | 0.183 µA | ff_hot | extracted core, sequencer share not added |
-| `startup`, 1 µs supply ramp to first good sample | at most 2000 ns | 409.1 ns | every corner | extracted core, enable from the bench |
-| `settle_high` (own, no limit), 0.8 V step at 10 MS/s, full range | printed only | 0.409 mV | ss_hot | extracted core |
-| `switch_input` (own row), bootstrapped input switch | at most 150 Ω | 97.0 Ω | ss_hot | extracted core |
+| `settle_low`, 0.8 V step at 2.5 MS/s, low range | at most 0.5 mV | 0.0101 mV | ss_hot | extracted core |
+| `wake`, fall of `sleep` to first sample within 1 mV | at most 1000 ns | 597.1 ns | every corner | extracted core, sequencer co-simulated |
+| `wake_400`, stretch | at most 400 ns | 597.1 ns, missed | every corner | extracted core, sequencer co-simulated |
+| `pd_current`, power-down supply current | at most 2 µA | 0.336 µA | ff_hot | extracted core and routed sequencer |
+| `startup`, 1 µs supply ramp to first good sample | at most 2000 ns | 509.1 ns | every corner | extracted core, sequencer co-simulated |
+| `settle_high` (own, no limit), 0.8 V step at 10 MS/s, full range | printed only | 0.417 mV | ss_hot | extracted core |
+| `switch_input` (own row), bootstrapped input switch | at most 150 Ω | 97.1 Ω | ss_hot | extracted core |
 | `switch_flip` (own row), bootstrapped flip-around switch | at most 500 Ω | 266.4 Ω | ss_hot | extracted core |
 | `ota_gain` (own row), OTA DC gain over ±0.2 V | at least 66 dB | 66.79 dB | ff_hot | schematic |
 | `ota_gain_lowv` (own row), the same at 1.62 V | at least 66 dB | 65.45 dB, missed | ff_hot at 1.62 V | schematic |
@@ -79,41 +78,44 @@ come from `make model` at `tt` on this tree, in which the model misses
 | `clock_lead` (own row), phi1e ahead of phi1 | at least 0.3 ns | 0.356 ns | ff_hot | schematic |
 | `stress_pair` (own row), largest pair voltage | at most 2.08 V | 2.074 V | ff_hot (1.98 V) | extracted core |
 | `stress_junction` (own row), largest forward bias | at most 0.3 V | 0.259 V | ff_hot (1.98 V) | extracted core |
-| `stress_pair_cold` (own row), the same at -40 °C | at most 2.08 V | 2.123 V, missed | ff_hot at -40 °C | extracted core |
-| `stress_junction_cold` (own row), the same at -40 °C | at most 0.3 V | 0.334 V, missed | ff_hot at -40 °C | extracted core |
-| `model_sfdr`, model SFDR against the transistors, 64 points | at most 3 dB | 4.850 dB, missed | tt | model against the extracted core |
+| `stress_pair_cold` (own row), the same at -40 °C | at most 2.08 V | 2.110 V, missed | ff_hot at -40 °C | extracted core |
+| `stress_junction_cold` (own row), the same at -40 °C | at most 0.3 V | 0.254 V | ff_hot at -40 °C | extracted core |
+| `model_sfdr`, model SFDR against the transistors, 64 points | at most 3 dB | 4.85 dB, missed | tt | model against the extracted core |
 | `model_floor` (own row), model SFDR, noise off | at least 62 dB | 94.03 dB | tt | model |
 | `model_sndr_high`, stretch, 4096 points at 10 MS/s | printed only | 64.32 dB | tt | model |
 | `model_sndr_low`, stretch, 4096 points at 2.5 MS/s | printed only | 65.16 dB | tt | model |
-| `logic_bench`, `logic_reset`, sequencer bench failures and unknown outputs | at most 0 | 0 and 0 | tt | RTL and model, hand-set model parameters |
-| `logic_setup`, `logic_hold`, `logic_route` | see the specification | not in that run | | routed sequencer |
+| `logic_bench`, sequencer bench failures | at most 0 | 0 | none | RTL and model |
+| `logic_reset`, unknown outputs after reset in Icarus | at most 0 | 0 | none | RTL |
+| `logic_setup`, worst setup slack, slow and fast | at least 0 ns | 7.521 ns | slow library | routed sequencer |
+| `logic_hold`, worst hold slack, slow and fast | at least 0 ns | 0.162 ns | fast library | routed sequencer |
+| `logic_route`, routing and antenna violations | at most 0 | 0 | none | routed sequencer |
 
 `settle_high` is printed because the 10-bit converter that follows has a 0.78 mV
 step. The `sfdr` bench also prints the second and third harmonics in dBc. Over
-the eight mismatch samples at `tt` the worst `hd2_db` is -104.3 dBc (sample 3),
-and `hd3_db` ranges from -102.0 to -92.8 dBc. The planted fault
-`crossed_flip_outputs` is caught by `function_tt` in the same run.
+the eight mismatch samples at `tt` the worst `hd2_db` is -99.0 dBc (sample 5),
+and `hd3_db` ranges from -101.1 to -93.8 dBc.
 
-The planted fault `bootstrap_to_vss` ties the p input switch's bootstrap
-capacitor to `vss` in the schematic and the layout alike. It has two entries,
-`bootstrap_to_vss_switch` on `switch_input` and `bootstrap_to_vss_model` on
-`model_floor`. On a patched copy of the tree the `model` bench at `tt` gave a
-model SFDR of 19.99 dB (the transistors' `sfdr` deck 19.05 dB). Neither entry
-has been through a whole `signoff run` yet.
+The same run catches the four planted faults: `crossed_flip_outputs` (the
+sampler's flip-around outputs crossed in the top) by `function_tt`;
+`bootstrap_to_vss`, which ties the p input switch's bootstrap capacitor to
+`vss` in the schematic and the layout alike, by `switch_input` on the
+transistors (`bootstrap_to_vss_switch`) and by `model_floor` through the
+model's on-resistance table (`bootstrap_to_vss_model`); and `precharge_early`
+(the sequencer releasing precharge a cycle early) by `logic_bench`.
 
 The drawn core is judged on its own by `signoff run signoff/sampler.toml`, which
-ends in `SIGNOFF PASS`. KLayout and Magic find no DRC error, LVS matches 98
-devices and 14 ports, the cell is 198.0 by 104.5 µm, and `switch_input` on the
-extracted core is 64.1 Ω at `tt`, 70.1 Ω at `ss_cold`, 97.0 Ω at `ss_hot` and
-60.8 Ω at `ff_hot`. The planted layout fault `unit_to_other_side` fails LVS
-there.
+ends in `SIGNOFF PASS` in the same CI run. KLayout and Magic find no DRC error,
+LVS matches 98 devices and 14 ports, the cell is 198.0 by 104.5 µm, and
+`switch_input` on the extracted core is 64.1 Ω at `tt`, 70.1 Ω at `ss_cold`,
+97.1 Ω at `ss_hot` and 60.8 Ω at `ff_hot`. The planted
+layout fault `unit_to_other_side` fails LVS there.
 
 ![Sampler layout](doc/sampler_layout.png)
 
 ## Using it
 
 You need the tools of the machine's kit image: ngspice 45, xschem, Magic,
-Netgen, KLayout, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, the
+Netgen, KLayout, Icarus Verilog 13, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, the
 SKY130 kit under `$PDK_ROOT`, and `signoff`, the
 project's sign-off command. `signoff` is not part of this repository, but the
 project cannot be signed off without it. Its last line is the verdict, and only
@@ -128,13 +130,17 @@ Build everything and pass the tests, which is what CI runs:
 
     make check
 
-CI (`.ci/run`, which runs `make check`) took 502 s on this machine's 8 cores,
-from a clean clone with an empty `HOME`, and ended in `SIGNOFF OPEN` for
+CI (`.ci/run`, which runs `make check`) took 2577 s on this machine's 8
+cores, from a clean clone with an empty `HOME`, and ended in `SIGNOFF OPEN` for
 `signoff/dousamp.toml` and `SIGNOFF PASS` for `signoff/sampler.toml`, with the
-same figures as the tables above.
+figures of the table above. That is longer than the 30 minutes aimed at. The
+`model` bench takes about 10 minutes on one core and runs again for the
+`bootstrap_to_vss_model` fault, and the whole-circuit transients took 6 to 10
+minutes each with all cores busy.
 
-`make check` draws and netlists the leaves, draws the sampler layout, runs the
-Tcl measurement tests, runs `signoff run` on `signoff/dousamp.toml` over every
+`make check` draws and netlists the leaves, draws the sampler layout, compiles
+the sequencer, runs the Tcl tests, routes the sequencer (`make flow`), runs
+`signoff run` on `signoff/dousamp.toml` over every
 corner and on `signoff/sampler.toml`, and prints the open items. Other targets:
 
 | Target | What it does |
@@ -145,11 +151,16 @@ corner and on `signoff/sampler.toml`, and prints the open items. Other targets:
 | `make flow` | Routes the sequencer through the stock OpenROAD flow into `build/flow/run` and writes its transistor netlist, `build/flow/sequencer.spice`, for the `pd` bench |
 | `make accuracy` | Reruns the `sfdr` bench at `reltol` 1e-5 with a 10 ps step and compares it with the normal run |
 | `make model` | Runs the `model` bench at `tt`: the model's block runs, the transistors' `sfdr` deck and the model's records (`doc/model.rst`) |
+| `make rtl` | Compiles the sequencer for the co-simulated `wake` and `startup` decks |
+| `make sequencer` | Runs the sequencer's testbench with the model and its Icarus reset test |
+| `make wake-counts` | Runs `wake` with one to four cycles of precharge at `ss_cold`, `ss_hot` and `ff_hot` on both ranges (design notes) |
+| `make conditions` | Runs `sfdr` at `ss_hot` at both ends of the duty cycle, reference current and input common-mode ranges (datasheet) |
+| `make plots` | Draws the datasheet's plots from the last `signoff run` (`PLOT_RUN`, default `build/signoff/dousamp`); needs gnuplot (Debian's `gnuplot-nox`) |
 
-The last `make accuracy` result (0.714 dB from the normal run at `tt`, in the
-notes on transient accuracy under `doc/`) was made on the earlier schematic
-design with the first OTA. It has not been rerun on the extracted core and the
-present OTA.
+The last `make accuracy` run, on this tree at `tt`, fails: `sfdr_db` is
+98.875 dB at the project's settings and 97.564 dB at `reltol` 1e-5 with a 10 ps
+step, 1.311 dB apart against the 1 dB allowed (notes on transient accuracy
+under `doc/`). It is listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -163,6 +174,7 @@ present OTA.
 | `benches/` | ngspice decks, one for each bench, and the crossing corners |
 | `model/` | The real-number SystemVerilog model, its record testbench and the `model` bench's script |
 | `measure/` | Tcl measurements: raw-file reader, sampling, spectra, settling, hold-step parameters, least-squares fits, noise groups, over-voltage |
-| `tests/` | tcltest cases for the measurements, and the planted faults |
+| `tb/` | The sequencer's self-checking testbench, its reset test and the script that runs both |
+| `tests/` | tcltest cases for the measurements and the model, their inputs, and the planted faults |
 | `signoff/` | The two signoff configurations, the locked limits and the open items |
-| `doc/` | Design review, design notes, the model, crossing runs, transient accuracy and the layout picture |
+| `doc/` | Datasheet, design review, design notes, the model, crossing runs, transient accuracy, and the plots with their generator (`doc/plots/`) |
