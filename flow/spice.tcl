@@ -129,6 +129,21 @@ proc resolve {net} {
     }
     return $net
 }
+
+# Turn text into a SPICE name not yet in the dictionary taken, and take it
+proc unique {text takenVariable} {
+    upvar 1 $takenVariable taken
+    regsub -all {[^A-Za-z0-9_]} $text _ name
+    set base $name
+    set index 1
+    while {[dict exists $taken $name]} {
+        set name ${base}_$index
+        incr index
+    }
+    dict set taken $name 1
+    return $name
+}
+
 proc spice_name {net} {
     global names used
     set net [resolve $net]
@@ -139,15 +154,8 @@ proc spice_name {net} {
     if {[dict exists $names $net]} {
         return [dict get $names $net]
     }
-    regsub -all {[^A-Za-z0-9_]} $net _ name
-    set base $name
-    set index 1
-    while {[dict exists $used $name]} {
-        set name ${base}_$index
-        incr index
-    }
+    set name [unique $net used]
     dict set names $net $name
-    dict set used $name 1
     return $name
 }
 
@@ -173,14 +181,7 @@ foreach instance $instances {
         fail "$cell has no netlist in $kit"
     }
     dict incr kinds $cell
-    regsub -all {[^A-Za-z0-9_]} $name _ spice_instance
-    set base $spice_instance
-    set index 1
-    while {[dict exists $instance_names $spice_instance]} {
-        set spice_instance ${base}_$index
-        incr index
-    }
-    dict set instance_names $spice_instance 1
+    set spice_instance [unique $name instance_names]
     set nodes {}
     foreach pin $pins($cell) {
         if {[dict exists $supplies $pin]} {
