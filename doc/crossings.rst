@@ -11,9 +11,11 @@ run as well where a block bench pointed at a risk.
 ``signoff/dousamp.toml`` with the corners of ``benches/crossings.toml``
 appended, and runs ``biasrun``, ``clocks``, ``switches``, ``ota_dc`` and
 ``loop`` (both ranges) at every crossing, two corners at a time. Every figure
-below comes from that target on the tree that carries this file, with the
-sampler extracted from its layout and the other leaves as schematics, unless
-its own command is given.
+below comes from that target, with the sampler extracted from its layout and
+the other leaves as schematics, unless its own command is given. The runs were
+made before the OTA's folding nodes were clamped in power-down and the
+switches' hold capacitors and release PMOS were enlarged, and ``make
+crossings`` has not been rerun since.
 
 ====================  =========  =======  ============  ==================
 Crossing              Process    Supply   Temperature   Resistors and MIM
@@ -138,4 +140,7 @@ is on the input switches' hold-release PMOS (``MIinp``), whose hold node is
 kicked below ``vss`` at -40 °C, and the largest forward bias is on the OTA's
 NMOS sink drain (``MSINKN``) at power-down. Both cases are kept as own rows,
 ``stress_pair_cold`` and ``stress_junction_cold`` (``ff_hot`` at -40 °C, which
-is this crossing), and stand in ``signoff/pending`` until they are mended.
+is this crossing). In the last CI run (``make check``) on the changed circuit
+the junction case is met at 0.254 V, and the pair case is still missed at
+2.1099 V and stands in ``signoff/pending`` (design notes, over-voltage at
+-40 °C).

@@ -248,7 +248,9 @@ Three rows miss, and the run ends in ``SIGNOFF OPEN`` with each listed in
   its SNDR figures are lower bounds. The attempts are in the model's notes.
 * ``ota_gain_lowv``: the OTA's gain is 65.45 dB with fast transistors at
   85 °C and 1.62 V, 0.55 dB under the plan's 66 dB. ``sfdr`` at that crossing
-  is 87.7 dB on the extracted core, so the output does not show it.
+  was 87.7 dB on the extracted core (``signoff sim signoff/dousamp.toml sfdr
+  --corner ff_hot --at vdd=1.62 --samples 0``, before the over-voltage
+  changes to the switches and the OTA), so the output did not show it.
 * ``stress_pair_cold``: with fast transistors at -40 °C and 1.98 V the input
   switch's hold-release PMOS sees 2.110 V, 30 mV over 2.08 V, for about
   0.1 ns at each power-down that cuts a track phase short. At 85 °C the
