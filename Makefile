@@ -7,7 +7,7 @@ SCHEMATICS := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dousamp.toml
 
-.PHONY: all schematics netlists layout layout-png test sim check accuracy crossings clean
+.PHONY: all schematics netlists layout layout-png test sim check accuracy accuracy-normal accuracy-phase accuracy-fine crossings clean
 .PHONY: wake-counts conditions plots flow rtl sequencer model
 
 all: netlists
@@ -85,12 +85,24 @@ check: schematics netlists layout rtl test flow
 model: netlists layout
 	signoff sim $(CONFIG) model --corner tt
 
-accuracy: netlists layout
-	signoff sim $(CONFIG) sfdr --corner tt --samples 0
-	signoff sim $(CONFIG) sfdr_fine --corner tt
+# The three runs are independent, so make -j 3 accuracy runs them side by side.
+ACCURACY := build/accuracy
+
+accuracy: accuracy-normal accuracy-phase accuracy-fine
 	tclsh measure/agree.tcl sfdr_db 1.0 \
-	  build/signoff/dousamp.sim.sfdr/spec/sfdr/tt/post.log \
-	  build/signoff/dousamp.sim.sfdr_fine/spec/sfdr_fine/tt/post.log
+	  $(ACCURACY)/normal/spec/sfdr/tt/post.log \
+	  $(ACCURACY)/phase/spec/sfdr/tt/post.log \
+	  $(ACCURACY)/fine/spec/sfdr_fine/tt/post.log
+
+accuracy-normal: netlists layout
+	signoff sim $(CONFIG) sfdr --corner tt --samples 0 --out $(ACCURACY)/normal
+
+# Start the input sine 37 degrees later: a settled record gives the same harmonics.
+accuracy-phase: netlists layout
+	signoff sim $(CONFIG) sfdr --corner tt --samples 0 --at phase=37 --out $(ACCURACY)/phase
+
+accuracy-fine: netlists layout
+	signoff sim $(CONFIG) sfdr_fine --corner tt --out $(ACCURACY)/fine
 
 # Run each block's shortest bench at the crossing corners, two corners at a time.
 CROSSING_CORNERS := ff_hot_lowv,ff_cold ss_cold_lowrc,ss_hot_lowrc ff_hot_highrc,ff_cold_highrc

@@ -1,8 +1,6 @@
 #!/usr/bin/env tclsh
-# Compare one figure between two post logs of the same bench, as the accuracy
-# rerun requires: the run at tight reltol and step must agree with the
-# project's settings within a given margin.
-# Usage: agree.tcl FIGURE MARGIN LOG_NORMAL LOG_FINE
+# Figure agreement between runs of one bench
+# Usage: agree.tcl FIGURE MARGIN LOG LOG [LOG ...]
 
 proc figure {path name} {
     if {![file readable $path]} {
@@ -17,21 +15,28 @@ proc figure {path name} {
     return $value
 }
 
-if {[llength $argv] != 4} {
-    puts stderr "usage: agree.tcl FIGURE MARGIN LOG_NORMAL LOG_FINE"
+if {[llength $argv] < 4} {
+    puts stderr "usage: agree.tcl FIGURE MARGIN LOG LOG \[LOG ...\]"
     exit 2
 }
-lassign $argv name margin normal fine
+set logs [lassign $argv name margin]
+
+# Read the figure from every log
 if {[catch {
-    set a [figure $normal $name]
-    set b [figure $fine $name]
+    set values [lmap log $logs {figure $log $name}]
 } message]} {
     puts stderr "agree: $message"
     exit 1
 }
-set diff [expr {abs($a - $b)}]
-puts "$name: [format %.3f $a] at the project's settings, [format %.3f $b] at the tight settings, [format %.3f $diff] apart (at most $margin)"
-if {$diff > $margin} {
+foreach log $logs value $values {
+    puts "$name: [format %.3f $value] in $log"
+}
+
+# Judge the spread of all runs
+set sorted [lsort -real $values]
+set spread [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+puts "$name: [format %.3f $spread] from the lowest to the highest of [llength $values] runs (at most $margin)"
+if {$spread > $margin} {
     puts "ACCURACY FAIL"
     exit 1
 }

@@ -56,12 +56,36 @@ proc held {plot instants} {
     return $result
 }
 
+# Output common mode at each instant.
+proc common {plot instants} {
+    set time [raw::vector $plot time]
+    lmap p [sample::at $time [raw::vector $plot v(outp)] $instants] n [sample::at $time [raw::vector $plot v(outn)] $instants] {
+        expr {($p + $n) / 2.0}
+    }
+}
+
 # Output common-mode error against vcm at one instant, in mV.
 proc cm_error {plot instant vcm} {
-    set time [raw::vector $plot time]
-    set p [lindex [sample::at $time [raw::vector $plot v(outp)] [list $instant]] 0]
-    set n [lindex [sample::at $time [raw::vector $plot v(outn)] [list $instant]] 0]
-    return [expr {(($p + $n) / 2.0 - $vcm) * 1e3}]
+    return [expr {([lindex [common $plot [list $instant]] 0] - $vcm) * 1e3}]
+}
+
+# Mean of the second half of a record less the mean of its first half. A
+# component in an even bin other than DC cancels in each half of the record, so
+# only a trend is left, and the tone near fs/2 adds at most 1/16 of its size.
+proc drift {values} {
+    set half [expr {[llength $values] / 2}]
+    if {$half < 1 || 2 * $half != [llength $values]} {
+        error "drift needs an even record of two samples or more, not [llength $values]"
+    }
+    set first 0.0
+    set second 0.0
+    foreach value [lrange $values 0 [expr {$half - 1}]] {
+        set first [expr {$first + $value}]
+    }
+    foreach value [lrange $values $half end] {
+        set second [expr {$second + $value}]
+    }
+    return [expr {($second - $first) / $half}]
 }
 
 # Mean of a waveform over a window, by the trapezoid rule, with the window's ends interpolated.
@@ -108,6 +132,7 @@ if {[catch {
                 spectrum::write ${--spectrum} $samples [dict get $result tone]
             }
             puts "tone bin [dict get $result bin], [format %.4f [dict get $result tone]] V; largest spur in bin [dict get $result spur_bin]"
+            set moved [drift [common $plot $instants]]
             set period [expr {[lindex $instants 1] - [lindex $instants 0]}]
             set current [mean [raw::vector $plot time] [raw::vector $plot i(vdd)] [expr {[lindex $instants 0] - $period}] [lindex $instants end]]
             lappend figures sfdr_db [format %.3f [dict get $result sfdr_db]] \
@@ -116,6 +141,8 @@ if {[catch {
                 hd3_db [format %.3f [dict get $result hd3_db]] \
                 tone_v [format %.5f [dict get $result tone]] \
                 cm_error_mv [format %.3f [cm_error $plot [lindex $instants 0] ${--vcm}]] \
+                cm_drift_mv [format %.4f [expr {abs($moved) * 1e3}]] \
+                signed_cm_drift_mv [format %.4f [expr {$moved * 1e3}]] \
                 power_mw [format %.5f [expr {-$current * $vdd * 1e3}]]
         }
         function {

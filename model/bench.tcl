@@ -17,8 +17,15 @@ set source_ohm 100
 set vcm 0.9
 set read_before 1e-9
 
+# Stop the runs still going before failing, so no ngspice outlives the bench.
 proc fail {message} {
+    global runs
     puts stderr "model: $message"
+    if {[info exists runs]} {
+        dict for {name run} $runs {
+            catch {exec kill {*}[pid [lindex $run 0]]}
+        }
+    }
     exit 1
 }
 
@@ -84,22 +91,30 @@ proc compose {deck target overrides} {
     spit $target $text
 }
 
-# Run one deck in its own folder, where it writes its raw file, and return
-# its "name = number" figures. Any error line, a non-zero exit or a missing
-# figure fails the bench.
-proc simulate {name deck {overrides {}} {needs {}}} {
-    global env root
+# Start one deck in its own folder, where it writes its raw file. Every deck
+# runs as its own ngspice process, so the runs overlap.
+proc start {name deck {overrides {}} {needs {}}} {
+    global env root runs
     set folder [file join $env(SIGNOFF_DIR) $name]
     file mkdir $folder
     set path [file join $folder $name.sp]
     compose [file join $root $deck] $path $overrides
-    puts "model: simulating $deck as $name"
+    puts "model: starting $deck as $name"
     set log [file join $folder $name.log]
-    set start [clock seconds]
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $path >& $log} message]
+    # The shell sends ngspice's output to the log, and the pipe only waits for it.
+    set channel [open |[list sh -c {exec ngspice -b "$0" > "$1" 2>&1} $path $log] r]
     cd $here
+    dict set runs $name [list $channel $folder $log $needs [clock seconds]]
+}
+
+# Wait for one run and return its folder, its log text and its "name = number"
+# figures. Any error line, a non-zero exit or a missing figure fails the bench.
+proc finish {name} {
+    global runs
+    lassign [dict get $runs $name] channel folder log needs started
+    set status [catch {close $channel} message]
     set text [slurp $log]
     if {$status} {
         fail "$name: ngspice failed ($message), see $log"
@@ -123,7 +138,7 @@ proc simulate {name deck {overrides {}} {needs {}}} {
             fail "$name: no $key in $log"
         }
     }
-    puts "model: $name took [expr {[clock seconds] - $start}] s"
+    puts "model: $name done after [expr {[clock seconds] - $started}] s"
     return [list $folder $text $figures]
 }
 
@@ -142,9 +157,20 @@ set vdd $env(SIGNOFF_VDD)
 set dir $env(SIGNOFF_DIR)
 set parameters [dict create temperature_c $env(SIGNOFF_TEMP) vcm_v $vcm source_ohm $source_ohm]
 set notes {}
+set runs {}
+
+# Start the block runs and the transistors' sfdr deck together
+start switch benches/model_switch.sp
+foreach range {0 1} prefix {high low} {
+    start noise_$prefix benches/noise.sp [dict create range $range] {c_sample_ff c_parasitic_ff ota_uv total_uv}
+    start bias_$prefix benches/biasrun.sp [dict create range $range] {settle_ns}
+}
+start hold_high benches/model_hold.sp
+start hold_low benches/model_hold_low.sp
+start sfdr benches/sfdr.sp
 
 # Take the input switch's on-resistance against input level
-lassign [simulate switch benches/model_switch.sp] folder text figures
+lassign [finish switch] folder text figures
 set table {}
 foreach line [split $text \n] {
     if {[regexp {switch_level = (\S+) ron_p_ohm = (\S+) ron_n_ohm = (\S+)} $line -> level ron_p ron_n]} {
@@ -171,7 +197,7 @@ foreach row $table {
 
 # Take C, and Cp with the OTA's hold noise on both ranges, since the OTA's input load moves with its bias
 foreach range {0 1} prefix {high low} {
-    lassign [simulate noise_$prefix benches/noise.sp [dict create range $range] {c_sample_ff c_parasitic_ff ota_uv total_uv}] folder text figures
+    lassign [finish noise_$prefix] folder text figures
     dict set parameters ${prefix}_ota_noise_uv [dict get $figures ota_uv]
     dict set parameters ${prefix}_c_parasitic_f [expr {[dict get $figures c_parasitic_ff] * 1e-15}]
     if {$range == 0} {
@@ -181,13 +207,13 @@ foreach range {0 1} prefix {high low} {
 
 # Take the bias start time on both ranges
 foreach range {0 1} prefix {high low} {
-    lassign [simulate bias_$prefix benches/biasrun.sp [dict create range $range] {settle_ns}] folder text figures
+    lassign [finish bias_$prefix] folder text figures
     dict set parameters ${prefix}_bias_start_ns [dict get $figures settle_ns]
 }
 
 # Take clock delays, settling, end-of-hold error and common mode from the hold-step runs
-foreach prefix {high low} deck {benches/model_hold.sp benches/model_hold_low.sp} release {412e-9 1612e-9} {
-    lassign [simulate hold_$prefix $deck] folder
+foreach prefix {high low} release {412e-9 1612e-9} {
+    lassign [finish hold_$prefix] folder
     if {[catch {
         set plot [raw::read [file join $folder model_hold[expr {$prefix eq "low" ? "_low" : ""}].raw]]
         set result [hold::parameters $plot v(xdut.phi1e) v(xdut.phi2) $vdd $release $read_before $vcm $hold_order]
@@ -213,7 +239,7 @@ spit $params $text
 puts "model: parameters written to $params"
 
 # Run the transistors' sfdr deck and measure it as the sfdr bench does
-lassign [simulate sfdr benches/sfdr.sp] folder
+lassign [finish sfdr] folder
 set held [list tclsh [file join $root measure held.tcl] sfdr [file join $folder sfdr.raw] \
     --release 412e-9 --skip 8 --count $sfdr_samples --vdd $vdd --spectrum [file join $dir sfdr.spectrum]]
 if {[catch {exec {*}$held 2>@1} output]} {

@@ -6,12 +6,14 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Write a post log with the given sfdr_db line and run the comparison.
-proc agree {normal fine {margin 1.0}} {
+# Write a post log for each text and run the comparison on them.
+proc agree {args} {
     global root
+    set margin 1.0
     set paths {}
-    foreach {name text} [list normal $normal fine $fine] {
-        set path [file join [temporaryDirectory] $name.log]
+    set index 0
+    foreach text $args {
+        set path [file join [temporaryDirectory] run[incr index].log]
         set f [open $path w]
         puts -nonewline $f $text
         close $f
@@ -33,6 +35,23 @@ test agree-apart-up {1.5 dB apart fails, fine run higher} -body {
 test agree-apart-down {1.5 dB apart fails, fine run lower} -body {
     agree "sfdr_db = 78.500\n" "sfdr_db = 77.000\n"
 } -result {1 {ACCURACY FAIL}}
+
+test agree-three-within {three runs within 1 dB agree} -body {
+    agree "sfdr_db = 94.100\n" "sfdr_db = 94.900\n" "sfdr_db = 94.500\n"
+} -result {0 {ACCURACY AGREES}}
+
+test agree-three-last-apart {the third run 1.2 dB above the lowest fails} -body {
+    agree "sfdr_db = 94.100\n" "sfdr_db = 94.500\n" "sfdr_db = 95.300\n"
+} -result {1 {ACCURACY FAIL}}
+
+test agree-three-first-apart {the first run 1.2 dB below the highest fails} -body {
+    agree "sfdr_db = 94.100\n" "sfdr_db = 95.300\n" "sfdr_db = 94.500\n"
+} -result {1 {ACCURACY FAIL}}
+
+test agree-one-log {a single log is a usage error} -body {
+    set status [catch {exec tclsh [file join $root measure agree.tcl] sfdr_db 1.0 [file join [temporaryDirectory] run1.log] 2>@1} output]
+    list $status [string match "usage:*" $output]
+} -result {1 1}
 
 test agree-missing-line {a log without the figure fails} -body {
     agree "sndr_db = 77.000\n" "sfdr_db = 77.000\n"

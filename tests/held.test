@@ -45,6 +45,76 @@ test held-power {a 1 mA supply current at 1.8 V is 1.8 mW} -body {
     dict get [held sfdr $path --release 0 --skip 8 --count 64] power_mw
 } -result 1.80000
 
+# The sine record of sine_record with the common mode of each sample offset
+# by common[k], held from the rise that ends cycle k's track, on a 1 ns grid.
+proc common_raw {path held common} {
+    set time {}
+    set clock {}
+    set outp {}
+    set outn {}
+    for {set step 0} {$step <= 100 * [llength $held] + 20} {incr step} {
+        set phase [expr {($step - 10) % 100}]
+        set cycle [expr {($step - 10) / 100}]
+        set index [expr {$phase >= 50 ? $cycle : $cycle - 1}]
+        set value 0.0
+        set offset 0.0
+        if {$step >= 60 && $index >= 0 && $index < [llength $held]} {
+            set value [lindex $held $index]
+            set offset [lindex $common $index]
+        }
+        lappend time [expr {$step * 1e-9}]
+        lappend clock [expr {$step >= 10 && $phase < 50 ? 1.8 : 0.0}]
+        lappend outp [expr {0.9 + $offset + $value / 2.0}]
+        lappend outn [expr {0.9 + $offset - $value / 2.0}]
+    }
+    write_raw $path {time v(clk) v(outp) v(outn) i(vdd)} [list $time $clock $outp $outn [lrepeat [llength $time] -1e-3]]
+    return $path
+}
+
+# A common mode settling by 10 percent a sample from an offset of sign sign, in volts.
+proc settling {sign} {
+    set result {}
+    for {set k 0} {$k < 80} {incr k} {
+        lappend result [expr {$sign * 1e-3 * pow(0.9, $k)}]
+    }
+    return $result
+}
+
+# The drift that the settling common mode leaves over the record, in mV. The
+# record read with --skip 8 holds samples 7 to 70, since each is read just
+# before the rise that ends the next track.
+proc settling_drift {sign} {
+    set first 0.0
+    set second 0.0
+    for {set k 7} {$k < 39} {incr k} {
+        set first [expr {$first + $sign * pow(0.9, $k)}]
+        set second [expr {$second + $sign * pow(0.9, $k + 32)}]
+    }
+    format %.4f [expr {($second - $first) / 32}]
+}
+
+test held-drift-falling {a common mode settling down from above gives a negative drift} -body {
+    set path [common_raw [file join [temporaryDirectory] drift.raw] [sine_record -70] [settling 1]]
+    set figures [held sfdr $path --release 0 --skip 8 --count 64]
+    list [dict get $figures signed_cm_drift_mv] [dict get $figures cm_drift_mv] [settling_drift 1]
+} -result {-0.1394 0.1394 -0.1394}
+
+test held-drift-rising {a common mode settling up from below gives a positive drift of the same size} -body {
+    set path [common_raw [file join [temporaryDirectory] drift.raw] [sine_record -70] [settling -1]]
+    set figures [held sfdr $path --release 0 --skip 8 --count 64]
+    list [dict get $figures signed_cm_drift_mv] [dict get $figures cm_drift_mv] [settling_drift -1]
+} -result {0.1394 0.1394 0.1394}
+
+test held-drift-steady-ripple {a steady common mode that moves with a bin-2 tone shows no drift} -body {
+    global pi
+    set common {}
+    for {set k 0} {$k < 80} {incr k} {
+        lappend common [expr {2e-3 * cos(2 * $pi * 2 * ($k - 8) / 64.0 + 0.3)}]
+    }
+    set path [common_raw [file join [temporaryDirectory] drift.raw] [sine_record -70] $common]
+    dict get [held sfdr $path --release 0 --skip 8 --count 64] cm_drift_mv
+} -result 0.0000
+
 test held-function-worst-early {the larger error wins when it comes first} -body {
     set inputs [lrepeat 30 0.1]
     set held [lrepeat 30 0.1]
