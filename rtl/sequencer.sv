@@ -2,7 +2,8 @@
 
 module sequencer #(
     // Counts in clk cycles, one above the shortest precharge whose first
-    // sample settles at the worst corner of the wake-count runs
+    // sample settles at the worst corner of the wake-count runs. A wake's
+    // precharge counts from the fall of sleep and takes at least two cycles.
     parameter int PRECHARGE_HIGH = 4,
     parameter int SETTLE_HIGH = 1,
     parameter int PRECHARGE_LOW = 3,
@@ -18,6 +19,11 @@ module sequencer #(
 );
 
     localparam int WIDTH = 4;
+
+    // Check the counts
+    if (PRECHARGE_HIGH < 2 || PRECHARGE_LOW < 2) begin : counts_check
+        $error("precharge counts below two cycles");
+    end
 
     typedef enum logic [1:0] {
         ASLEEP,
@@ -43,6 +49,11 @@ module sequencer #(
 
     assign gated_clk = clk && clock_on;
 
+    // Raise enable as soon as sleep falls, and drop it at the edge that
+    // registers the power-down state. One gate, and only one input moves at
+    // each change, so enable cannot glitch.
+    assign enable = rst_n && !(sleep && asleep);
+
     assign precharge_count = range_used ? WIDTH'(PRECHARGE_LOW) : WIDTH'(PRECHARGE_HIGH);
     assign settle_count = range_used ? WIDTH'(SETTLE_LOW) : WIDTH'(SETTLE_HIGH);
 
@@ -52,23 +63,21 @@ module sequencer #(
             asleep <= 1'b1;
             range_used <= 1'b0;
             count <= '0;
-            enable <= 1'b0;
-            precharge <= 1'b0;
+            precharge <= 1'b1;
             ready <= 1'b0;
         end else if (sleep) begin
             state <= ASLEEP;
             asleep <= 1'b1;
             count <= '0;
-            enable <= 1'b0;
-            precharge <= 1'b0;
+            precharge <= 1'b1;
             ready <= 1'b0;
         end else if (state == ASLEEP || range != range_used) begin
-            // wake, or start over on a range change
+            // Wake, or start over on a range change. A wake counts the cycle
+            // since sleep fell, in which enable and precharge were already high.
             state <= PRECHARGING;
             asleep <= 1'b0;
             range_used <= range;
-            count <= WIDTH'(1);
-            enable <= 1'b1;
+            count <= (state == ASLEEP) ? WIDTH'(2) : WIDTH'(1);
             precharge <= 1'b1;
             ready <= 1'b0;
         end else begin

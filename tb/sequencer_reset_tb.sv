@@ -53,8 +53,8 @@ module sequencer_reset_tb;
         end
     end
 
-    task automatic expect_low(input string what);
-        if (enable !== 1'b0 || precharge !== 1'b0 || ready !== 1'b0) begin
+    task automatic expect_power_down(input string what);
+        if (enable !== 1'b0 || precharge !== 1'b1 || ready !== 1'b0) begin
             failures++;
             $display("FAIL %s at %0.1f ns: enable %b precharge %b ready %b", what, $realtime, enable, precharge, ready);
         end
@@ -76,7 +76,7 @@ module sequencer_reset_tb;
         rst_n = 1'b0;
         reset_seen = 1'b1;
         #2.0;
-        expect_low("reset with the clock stopped");
+        expect_power_down("reset with the clock stopped");
 
         // Run the clock in reset, then release reset with sleep still high
         $display("case: release reset with sleep high");
@@ -84,7 +84,7 @@ module sequencer_reset_tb;
         #(4 * PERIOD_NS);
         rst_n = 1'b1;
         #(8 * PERIOD_NS);
-        expect_low("released in sleep");
+        expect_power_down("released in sleep");
 
         // Wake and run through both counts
         $display("case: wake after reset");
@@ -99,7 +99,7 @@ module sequencer_reset_tb;
         #10.0;
         rst_n = 1'b0;
         #1.0;
-        expect_low("reset while running");
+        expect_power_down("reset while running");
         #(2 * PERIOD_NS);
         @(posedge clk);
         #2.0;
@@ -117,14 +117,14 @@ module sequencer_reset_tb;
         #10.0;
         rst_n = 1'b0;
         #1.0;
-        expect_low("reset with clk high");
+        expect_power_down("reset with clk high");
         #(2 * PERIOD_NS);
         rst_n = 1'b1;
         release clk;
         range = 1'b0;
         clock_on = 1'b1;
         #(6 * PERIOD_NS);
-        expect_low("released in sleep after an unknown range");
+        expect_power_down("released in sleep after an unknown range");
 
         $display("sequencer_reset_tb: %0d reads, %0d failures, %0d unknown outputs", reads, failures, unknowns);
         $finish;

@@ -4,12 +4,13 @@
 
 module sequencer_tb;
 
-    // Counts of rising clk edges from the fall of sleep, or from a range change
-    localparam int ENABLE_RISE = 1;
-    localparam int PRECHARGE_FALL_HIGH = 5;
-    localparam int READY_RISE_HIGH = 6;
-    localparam int PRECHARGE_FALL_LOW = 4;
-    localparam int READY_RISE_LOW = 5;
+    // Counts of rising clk edges from the fall of sleep, or from the edge that
+    // takes a range change
+    localparam int ENABLE_RISE = 0;
+    localparam int PRECHARGE_FALL_HIGH = 4;
+    localparam int READY_RISE_HIGH = 5;
+    localparam int PRECHARGE_FALL_LOW = 3;
+    localparam int READY_RISE_LOW = 4;
 
     localparam real PERIOD_HIGH_NS = 100.0;
     localparam real PERIOD_LOW_NS = 400.0;
@@ -35,6 +36,7 @@ module sequencer_tb;
     string case_name;
     real held;
     realtime last_rise;
+    realtime sleep_fall;
     int gated_edges;
     string rate[2] = '{"10 MS/s", "2.5 MS/s"};
 
@@ -78,10 +80,19 @@ module sequencer_tb;
     always @(posedge dut.gated_clk) gated_edges++;
 
     // Flag an output that moves other than at a rising clk edge, outside reset
-    always @(enable or precharge or ready) begin
+    always @(precharge or ready) begin
         if (rst_n === 1'b1 && $realtime != last_rise) begin
             failures++;
             $display("FAIL %s: an output changed at %0.3f ns, not at a rising clk edge", case_name, $realtime);
+        end
+    end
+
+    // Allow enable one more change, its rise as sleep falls
+    always @(enable) begin
+        if (rst_n === 1'b1 && $realtime != last_rise && !(enable === 1'b1 && $realtime == sleep_fall)) begin
+            failures++;
+            $display("FAIL %s: enable changed to %b at %0.3f ns, neither at a rising clk edge nor as sleep fell",
+                     case_name, enable, $realtime);
         end
     end
 
@@ -121,6 +132,12 @@ module sequencer_tb;
         #2.0;
     endtask
 
+    // Lower sleep, and note when for the check on enable
+    task automatic lower_sleep();
+        sleep_fall = $realtime;
+        sleep = 1'b0;
+    endtask
+
     function automatic int precharge_fall(input logic which);
         return which ? PRECHARGE_FALL_LOW : PRECHARGE_FALL_HIGH;
     endfunction
@@ -129,15 +146,18 @@ module sequencer_tb;
         return which ? READY_RISE_LOW : READY_RISE_HIGH;
     endfunction
 
-    // Check each edge of a sequence that started just before, up to cycle last,
-    // and keep the output held up to the edge on which ready rises
-    task automatic follow_sequence(input int last, output real first_held, output bit ready_seen);
+    // Check a sequence up to cycle last, and keep the output held up to the edge on
+    // which ready rises. Cycle 0 is 1 ns after sleep falls, or the edge that takes
+    // a range change made just before.
+    task automatic follow_sequence(input bit woken, input int last, output real first_held, output bit ready_seen);
         first_held = 0.0;
         ready_seen = 1'b0;
-        for (int cycle = 1; cycle <= last; cycle++) begin
-            next_edge();
-            expect_outputs(cycle, cycle >= ENABLE_RISE, cycle >= ENABLE_RISE && cycle < precharge_fall(range),
-                           cycle >= ready_rise(range));
+        for (int cycle = 0; cycle <= last; cycle++) begin
+            if (woken && cycle == 0)
+                #1.0;
+            else
+                next_edge();
+            expect_outputs(cycle, cycle >= ENABLE_RISE, cycle < precharge_fall(range), cycle >= ready_rise(range));
 
             // the model holds nothing while precharge is high
             if (cycle == precharge_fall(range) && (held > BAND_V || held < -BAND_V))
@@ -162,14 +182,14 @@ module sequencer_tb;
         $display("  %s: held %0.5f V at ready, %0.5f V steady", case_name, first_held, held);
     endtask
 
-    // Raise sleep, and check that one edge clears the outputs and the gate then closes
+    // Raise sleep, and check that one edge powers down and the gate then closes
     task automatic enter_sleep(input int hold_cycles);
         int edges_before;
         sleep = 1'b1;
         edges_before = gated_edges;
         for (int cycle = 1; cycle <= hold_cycles; cycle++) begin
             next_edge();
-            expect_outputs(cycle, 1'b0, 1'b0, 1'b0);
+            expect_outputs(cycle, 1'b0, 1'b1, 1'b0);
         end
         checks++;
         if (gated_edges - edges_before != 1)
@@ -185,9 +205,9 @@ module sequencer_tb;
         after_edge();
         range = which;
         after_edge();
-        expect_outputs(0, 1'b0, 1'b0, 1'b0);
-        sleep = 1'b0;
-        follow_sequence(ready_rise(which), first_held, ready_seen);
+        expect_outputs(-1, 1'b0, 1'b1, 1'b0);
+        lower_sleep();
+        follow_sequence(1'b1, ready_rise(which), first_held, ready_seen);
         check_settled(first_held, ready_seen);
     endtask
 
@@ -198,13 +218,13 @@ module sequencer_tb;
         after_edge();
         range = which;
         after_edge();
-        sleep = 1'b0;
-        follow_sequence(cycles, first_held, ready_seen);
+        lower_sleep();
+        follow_sequence(1'b1, cycles, first_held, ready_seen);
         #1.0;
         enter_sleep(3);
         after_edge();
-        sleep = 1'b0;
-        follow_sequence(ready_rise(which), first_held, ready_seen);
+        lower_sleep();
+        follow_sequence(1'b1, ready_rise(which), first_held, ready_seen);
         check_settled(first_held, ready_seen);
         after_edge();
         enter_sleep(3);
@@ -217,11 +237,11 @@ module sequencer_tb;
         after_edge();
         range = from;
         after_edge();
-        sleep = 1'b0;
-        follow_sequence(cycles, first_held, ready_seen);
+        lower_sleep();
+        follow_sequence(1'b1, cycles, first_held, ready_seen);
         #1.0;
         range = !from;
-        follow_sequence(ready_rise(!from), first_held, ready_seen);
+        follow_sequence(1'b0, ready_rise(!from), first_held, ready_seen);
         check_settled(first_held, ready_seen);
         after_edge();
         enter_sleep(3);
@@ -233,6 +253,7 @@ module sequencer_tb;
         checks = 0;
         gated_edges = 0;
         last_rise = -1.0;
+        sleep_fall = -1.0;
         inp = 0.9 + INPUT_V / 2.0;
         inn = 0.9 - INPUT_V / 2.0;
 
@@ -243,7 +264,7 @@ module sequencer_tb;
         sleep = 1'b1;
         range = 1'b0;
         #1.0;
-        expect_outputs(0, 1'b0, 1'b0, 1'b0);
+        expect_outputs(0, 1'b0, 1'b1, 1'b0);
         repeat (3) next_edge();
         #1.0;
         rst_n = 1'b1;
@@ -252,7 +273,7 @@ module sequencer_tb;
             edges_before = gated_edges;
             for (int cycle = 1; cycle <= 8; cycle++) begin
                 next_edge();
-                expect_outputs(cycle, 1'b0, 1'b0, 1'b0);
+                expect_outputs(cycle, 1'b0, 1'b1, 1'b0);
             end
             checks++;
             if (gated_edges != edges_before)
