@@ -30,5 +30,16 @@ set_false_path -hold -from [get_ports rst_n]
 # edge (-min 0) and settle within 10 ns of it (-max 90). enable drives about
 # 65 fF of gate in the core, plus its wiring.
 set_load 0.1 [all_outputs]
-set_output_delay -clock clk -max 90 [all_outputs]
+set_output_delay -clock clk -max 90 [get_ports {precharge ready}]
 set_output_delay -clock clk -min 0 [all_outputs]
+
+# enable
+# enable rises through one gate as soon as sleep falls, so max delays take the
+# place of its 90 ns output delay, which STA would also charge to the path from
+# sleep. The zero output delay leaves them to measure enable at the port.
+# sleep comes within 20 ns of the edge and enable must follow within 10 ns,
+# long before clk falls. The fall from the power-down register keeps the
+# 10 ns of the other outputs.
+set_output_delay -clock clk -max 0 [get_ports enable]
+set_max_delay 30 -from [get_ports sleep] -to [get_ports enable]
+set_max_delay 10 -from [get_clocks clk] -to [get_ports enable]
