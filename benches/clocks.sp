@@ -16,7 +16,7 @@ renable enable_src enable 50
 vprecharge precharge_src 0 pulse({vdd} 0 700.5n 0.2n 0.2n 10u 20u)
 rprecharge precharge_src precharge 50
 
-xdut vdd 0 clk enable precharge vcm phi1 phi1_n phi1e phi2 phi2_n phi1b phi2b phi1c phi2c clockgen
+xdut vdd 0 clk enable precharge vcm phi1 phi1_n phi1e phi2 phi2_n phi1b phi2b phi1c phi2c phi2p clockgen
 
 * Load the outputs as the next stages do
 cphi1 phi1 0 60f
@@ -29,6 +29,8 @@ cphi1b phi1b 0 20f
 cphi2b phi2b 0 17f
 cphi1c phi1c 0 15f
 cphi2c phi2c 0 15f
+* precharge hold phase: 15 fF of wire plus the two OTA hold ties
+cphi2p phi2p 0 20f
 
 .control
 save v(vdd) v(clk) v(phi1) v(phi2) v(phi1e) v(phi1_n) v(phi2_n) v(phi1b) v(phi2b) v(phi1c) v(phi2c) v(vcm) i(vvdd) i(vvcm)

@@ -18,6 +18,8 @@ vphi1b phi1b 0 0.9
 vphi2b phi2b 0 {0.9+0.9*vdd}
 vphi1c phi1c 0 0
 vphi2c phi2c 0 {vdd}
+vprecharge precharge 0 0
+vphi2p phi2p 0 0
 
 * park the inputs, their switches are off in hold
 vinp inp_src 0 0.9
@@ -30,7 +32,7 @@ rinn inn_src inn 100
 * beyond it: the flip-around switch, the CMFB sense port and the load. The
 * output reset and ties are inside the OTA, off in hold, on the driving side.
 xota vdd 0 sumn sump outp_ota outn_ota outp outn vcm ibias_p1 ibias_p2 ibias_n1 ibias_n2
-+ enable phi1b phi2b phi1c phi2c ota
++ enable phi1b phi2b phi1c phi2c precharge phi2p ota
 vxp outp_ota outp dc 0 ac 0
 vxn outn_ota outn dc 0 ac 0
 ixp 0 outp_ota dc 0 ac 0

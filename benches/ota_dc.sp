@@ -20,6 +20,8 @@ vphi1b phi1b 0 0.9
 vphi2b phi2b 0 {0.9+0.9*vdd}
 vphi1c phi1c 0 0
 vphi2c phi2c 0 {vdd}
+vprecharge precharge 0 0
+vphi2p phi2p 0 0
 
 * Differential servo. It sets the input so that outp - outn sits at the
 * target, and a 1 F low-pass takes it out of the loop above 1 nHz, so the
@@ -43,7 +45,7 @@ vcmfb cm_held xdut.cmfb 0
 
 * load the ota as in hold
 xdut vdd 0 inp inn outp outn outp outn vcm ibias_p1 ibias_p2 ibias_n1 ibias_n2
-+ enable phi1b phi2b phi1c phi2c ota
++ enable phi1b phi2b phi1c phi2c precharge phi2p ota
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

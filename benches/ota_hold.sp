@@ -29,6 +29,10 @@ rphi2b phi2b_src phi2b 50
 rphi1c phi1c_src phi1c 50
 rphi2c phi2c_src phi2c 50
 
+* run, with the precharge holds off
+vprecharge precharge 0 0
+vphi2p phi2p 0 0
+
 * control the sampler stand-in switches
 vtrack track 0 pulse(1 0 {half-1.5n} 0.2n 0.2n {half+1.3n} {period})
 vearly early 0 pulse(1 0 {half-2n} 0.2n 0.2n {half+1.8n} {period})
@@ -61,7 +65,7 @@ cparn sumn 0 30f
 
 * load the ota, sense ports on the outputs
 xdut vdd 0 sumn sump outp outn outp outn vcm ibias_p1 ibias_p2 ibias_n1 ibias_n2
-+ enable phi1b phi2b phi1c phi2c ota
++ enable phi1b phi2b phi1c phi2c precharge phi2p ota
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

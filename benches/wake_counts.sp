@@ -15,8 +15,8 @@ vinn inn_src 0 0.75
 .options method=gear maxord=2
 .tran 0.1n 3.32u 0 0.5n
 .control
-save v(clk) v(outp) v(outn) i(vdd)
+save v(clk) v(outp) v(outn) i(vdd) v(vcm) v(precharge) v(enable) v(xdut.ibias_n1) v(xdut.ibias_p1) v(xdut.xota.pcascode) v(xdut.xota.cmfb) v(xdut.xota.cmref) v(xdut.phi1b) v(xdut.phi2b) v(xdut.phi2p) v(xdut.xota.ncascode) v(xdut.xbias.vp)
 run
-write wake_counts.raw v(clk) v(outp) v(outn) i(vdd)
+write wake_counts.raw v(clk) v(outp) v(outn) i(vdd) v(vcm) v(precharge) v(enable) v(xdut.ibias_n1) v(xdut.ibias_p1) v(xdut.xota.pcascode) v(xdut.xota.cmfb) v(xdut.xota.cmref) v(xdut.phi1b) v(xdut.phi2b) v(xdut.phi2p) v(xdut.xota.ncascode) v(xdut.xbias.vp)
 .endc
 .end

@@ -256,69 +256,90 @@ C {lab_pin.sym} 440 1510 0 1 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 1570 0 1 {name=l168 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 400 1540 0 0 {name=l169 sig_type=std_logic lab=vp_full}
 C {lab_pin.sym} 440 1540 0 1 {name=l170 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1540 0 0 {name=MQC1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 1510 0 1 {name=l171 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 860 1570 0 1 {name=l172 sig_type=std_logic lab=ibias_n1}
-C {lab_pin.sym} 820 1540 0 0 {name=l173 sig_type=std_logic lab=vpc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1540 0 0 {name=MQ1e L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 1510 0 1 {name=l171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 1570 0 1 {name=l172 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 820 1540 0 0 {name=l173 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 860 1540 0 1 {name=l174 sig_type=std_logic lab=vdd}
-T {cascode} 950 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1540 0 0 {name=MQ2a L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {second four units, 20 uA into two OTA diodes so the heavy sink line comes up no later than the top sources} 950 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1540 0 0 {name=MQ1f L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 1510 0 1 {name=l175 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1570 0 1 {name=l176 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 1240 1540 0 0 {name=l177 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1280 1570 0 1 {name=l176 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 1240 1540 0 0 {name=l177 sig_type=std_logic lab=vp_full}
 C {lab_pin.sym} 1280 1540 0 1 {name=l178 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1540 0 0 {name=MQ2b L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1540 0 0 {name=MQ1g L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 1510 0 1 {name=l179 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 1570 0 1 {name=l180 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 1700 1570 0 1 {name=l180 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 1660 1540 0 0 {name=l181 sig_type=std_logic lab=vp_full}
 C {lab_pin.sym} 1700 1540 0 1 {name=l182 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1540 0 0 {name=MQ2c L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1540 0 0 {name=MQ1h L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 1510 0 1 {name=l183 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 1570 0 1 {name=l184 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 2120 1570 0 1 {name=l184 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 2080 1540 0 0 {name=l185 sig_type=std_logic lab=vp_full}
 C {lab_pin.sym} 2120 1540 0 1 {name=l186 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=MQ2d L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 1 {name=l187 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1790 0 1 {name=l188 sig_type=std_logic lab=q2}
-C {lab_pin.sym} -20 1760 0 0 {name=l189 sig_type=std_logic lab=vp_full}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=MQC1 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l187 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 20 1790 0 1 {name=l188 sig_type=std_logic lab=ibias_n1}
+C {lab_pin.sym} -20 1760 0 0 {name=l189 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 20 1760 0 1 {name=l190 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1760 0 0 {name=MQC2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 1730 0 1 {name=l191 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 440 1790 0 1 {name=l192 sig_type=std_logic lab=ibias_n2}
-C {lab_pin.sym} 400 1760 0 0 {name=l193 sig_type=std_logic lab=vpc}
+T {cascode} 110 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1760 0 0 {name=MQ2a L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 1730 0 1 {name=l191 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 1790 0 1 {name=l192 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 400 1760 0 0 {name=l193 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 440 1760 0 1 {name=l194 sig_type=std_logic lab=vdd}
-T {vcmi: 5 uA into a poly resistor, decoupled by MIM} -400 470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1760 0 0 {name=MVa L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1760 0 0 {name=MQ2b L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1730 0 1 {name=l195 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 1790 0 1 {name=l196 sig_type=std_logic lab=qv}
-C {lab_pin.sym} 820 1760 0 0 {name=l197 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 860 1790 0 1 {name=l196 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 820 1760 0 0 {name=l197 sig_type=std_logic lab=vp_full}
 C {lab_pin.sym} 860 1760 0 1 {name=l198 sig_type=std_logic lab=vdd}
-T {two units, 5 uA on both ranges} 950 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1760 0 0 {name=MVb L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1760 0 0 {name=MQ2c L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 1730 0 1 {name=l199 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1790 0 1 {name=l200 sig_type=std_logic lab=qv}
-C {lab_pin.sym} 1240 1760 0 0 {name=l201 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1280 1790 0 1 {name=l200 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 1240 1760 0 0 {name=l201 sig_type=std_logic lab=vp_full}
 C {lab_pin.sym} 1280 1760 0 1 {name=l202 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1760 0 0 {name=MVC L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1700 1730 0 1 {name=l203 sig_type=std_logic lab=qv}
-C {lab_pin.sym} 1700 1790 0 1 {name=l204 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 1660 1760 0 0 {name=l205 sig_type=std_logic lab=vpc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1760 0 0 {name=MQ2d L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700 1730 0 1 {name=l203 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 1790 0 1 {name=l204 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 1660 1760 0 0 {name=l205 sig_type=std_logic lab=vp_full}
 C {lab_pin.sym} 1700 1760 0 1 {name=l206 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 1760 0 0 {name=RV W=0.35 L=70 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 1730 0 1 {name=l207 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 2100 1790 0 1 {name=l208 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 1760 0 0 {name=l209 sig_type=std_logic lab=vss}
-T {about 350 ohm a square, 70 kohm sets 0.35 V at 5 uA} 2210 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MVK L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 1 {name=l210 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 20 2010 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 1980 0 0 {name=l212 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 20 1980 0 1 {name=l213 sig_type=std_logic lab=vss}
-T {pull vcmi to vss in power-down} 110 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1980 0 0 {name=CV1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 1950 0 1 {name=l214 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 420 2010 0 1 {name=l215 sig_type=std_logic lab=vss}
-T {decoupling against the bottom-plate charge} 530 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1980 0 0 {name=CV2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 1950 0 1 {name=l216 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 840 2010 0 1 {name=l217 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1760 0 0 {name=MQC2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 1730 0 1 {name=l207 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 2120 1790 0 1 {name=l208 sig_type=std_logic lab=ibias_n2}
+C {lab_pin.sym} 2080 1760 0 0 {name=l209 sig_type=std_logic lab=vpc}
+C {lab_pin.sym} 2120 1760 0 1 {name=l210 sig_type=std_logic lab=vdd}
+T {vcmi: 5 uA into a poly resistor, decoupled by MIM} -400 500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1980 0 0 {name=MVa L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1950 0 1 {name=l211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2010 0 1 {name=l212 sig_type=std_logic lab=qv}
+C {lab_pin.sym} -20 1980 0 0 {name=l213 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 20 1980 0 1 {name=l214 sig_type=std_logic lab=vdd}
+T {two units, 5 uA on both ranges} 110 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1980 0 0 {name=MVb L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 1950 0 1 {name=l215 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 2010 0 1 {name=l216 sig_type=std_logic lab=qv}
+C {lab_pin.sym} 400 1980 0 0 {name=l217 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 440 1980 0 1 {name=l218 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1980 0 0 {name=MVC L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 1950 0 1 {name=l219 sig_type=std_logic lab=qv}
+C {lab_pin.sym} 860 2010 0 1 {name=l220 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 820 1980 0 0 {name=l221 sig_type=std_logic lab=vpc}
+C {lab_pin.sym} 860 1980 0 1 {name=l222 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 1980 0 0 {name=RV W=0.35 L=70 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 1950 0 1 {name=l223 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1260 2010 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 1980 0 0 {name=l225 sig_type=std_logic lab=vss}
+T {about 350 ohm a square, 70 kohm sets 0.35 V at 5 uA} 1370 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1980 0 0 {name=MVK L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1950 0 1 {name=l226 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1700 2010 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 1980 0 0 {name=l228 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1700 1980 0 1 {name=l229 sig_type=std_logic lab=vss}
+T {pull vcmi to vss in power-down} 1790 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1980 0 0 {name=CV1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1950 0 1 {name=l230 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 2100 2010 0 1 {name=l231 sig_type=std_logic lab=vss}
+T {decoupling against the bottom-plate charge} 2210 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=CV2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2170 0 1 {name=l232 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 0 2230 0 1 {name=l233 sig_type=std_logic lab=vss}
