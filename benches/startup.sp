@@ -20,8 +20,8 @@ vinn inn_src 0 0.75
 .options method=gear maxord=2
 .tran 0.1n 4.32u 0 0.5n
 .control
-save v(clk) v(outp) v(outn) i(vdd) v(sleep) v(enable) v(precharge) v(ready)
+save v(clk) v(outp) v(outn) v(vcm) i(vdd) v(sleep) v(enable) v(precharge) v(ready)
 run
-write startup.raw v(clk) v(outp) v(outn) i(vdd) v(sleep) v(enable) v(precharge) v(ready)
+write startup.raw v(clk) v(outp) v(outn) v(vcm) i(vdd) v(sleep) v(enable) v(precharge) v(ready)
 .endc
 .end

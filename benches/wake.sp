@@ -16,8 +16,8 @@ vinn inn_src 0 0.75
 .options method=gear maxord=2
 .tran 0.1n 3.32u 0 0.5n
 .control
-save v(clk) v(outp) v(outn) i(vdd) v(sleep) v(enable) v(precharge) v(ready)
+save v(clk) v(outp) v(outn) v(vcm) i(vdd) v(sleep) v(enable) v(precharge) v(ready) v(xdut.xota.cmfb) v(xdut.xota.cmref)
 run
-write wake.raw v(clk) v(outp) v(outn) i(vdd) v(sleep) v(enable) v(precharge) v(ready)
+write wake.raw v(clk) v(outp) v(outn) v(vcm) i(vdd) v(sleep) v(enable) v(precharge) v(ready) v(xdut.xota.cmfb) v(xdut.xota.cmref)
 .endc
 .end

@@ -15,8 +15,8 @@ vinn inn_src 0 0.75
 .options method=gear maxord=2
 .tran 0.1n 5.62u 0 0.5n
 .control
-save v(clk) v(outp) v(outn) i(vdd)
+save v(clk) v(outp) v(outn) v(vcm) v(precharge) i(vdd)
 run
-write wake_counts_low.raw v(clk) v(outp) v(outn) i(vdd)
+write wake_counts_low.raw v(clk) v(outp) v(outn) v(vcm) v(precharge) i(vdd)
 .endc
 .end

@@ -8,7 +8,8 @@ foreach part {raw sample spectrum settle} {
 
 proc usage {} {
     puts stderr "usage: held.tcl sfdr|function|settle|wake RAW \[--skip N\] \[--count N\] \[--before SECONDS\]\
-        \[--release SECONDS\] \[--vcm VOLTS\] \[--vdd VOLTS\] \[--read SECONDS\] \[--final SECONDS\] \[--band VOLTS\] \[--spectrum FILE\]"
+        \[--release SECONDS\] \[--vcm VOLTS\] \[--vdd VOLTS\] \[--read SECONDS\] \[--final SECONDS\] \[--band VOLTS\] \[--spectrum FILE\]\
+        \[--up VOLTS\] \[--ready VECTOR\] \[--ready-edge rise|fall\]"
     exit 2
 }
 
@@ -16,12 +17,13 @@ proc usage {} {
 if {[llength $argv] < 2} usage
 lassign $argv mode path
 if {$mode ni {sfdr function settle wake}} usage
-set options [dict create --skip 8 --count 64 --before 1e-9 --release 0 --vcm 0.9 --vdd "" --read "" --final "" --band 1e-3 --spectrum ""]
+set options [dict create --skip 8 --count 64 --before 1e-9 --release 0 --vcm 0.9 --vdd "" --read "" --final "" --band 1e-3 --spectrum "" --up 0.1 --ready v(ready) --ready-edge rise]
 foreach {key value} [lrange $argv 2 end] {
     if {![dict exists $options $key] || $value eq ""} usage
     dict set options $key $value
 }
 dict with options {}
+if {${--ready-edge} ni {rise fall}} usage
 if {[info exists env(SIGNOFF_DIR)]} {
     if {[file pathtype $path] eq "relative"} {
         set path [file join $env(SIGNOFF_DIR) $path]
@@ -104,6 +106,16 @@ proc mean {times values start stop} {
         set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
     }
     return [expr {$sum / ($stop - $start)}]
+}
+
+# First crossing of a waveform after an instant, rising or falling through mid-supply.
+proc first_edge {times values vdd edge after what} {
+    foreach crossing [sample::crossings $times $values [expr {$vdd / 2.0}] $edge] {
+        if {$crossing > $after} {
+            return $crossing
+        }
+    }
+    error "no $edge of $what after the release"
 }
 
 proc need {edges count what} {
@@ -210,6 +222,41 @@ if {[catch {
             }
             lappend figures time_ns [format %.2f [expr {($first - ${--release}) * 1e9}]] \
                 steady_v [format %.5f $steady]
+
+            # outputs and vcm pin through precharge, once the outputs are up from vss
+            set time [raw::vector $plot time]
+            set outp [raw::vector $plot v(outp)]
+            set outn [raw::vector $plot v(outn)]
+            set pin [raw::vector $plot v(vcm)]
+            set stop [first_edge $time [raw::vector $plot v(precharge)] $vdd fall ${--release} "precharge"]
+            set up ""
+            set excursion 0.0
+            set pin_excursion 0.0
+            foreach t $time p $outp n $outn v $pin {
+                if {$t <= ${--release}} continue
+                if {$t > $stop} break
+                set pin_excursion [expr {max($pin_excursion, abs($v - ${--vcm}))}]
+                set worst [expr {max(abs($p - ${--vcm}), abs($n - ${--vcm}))}]
+                if {$up eq ""} {
+                    if {$worst > ${--up}} continue
+                    set up $t
+                }
+                set excursion [expr {max($excursion, $worst)}]
+            }
+            if {$up eq ""} {
+                error "the outputs never came within [expr {${--up} * 1e3}] mV of vcm during precharge"
+            }
+
+            # common mode at the first sample after ready, against the steady one
+            set ready [first_edge $time [raw::vector $plot ${--ready}] $vdd ${--ready-edge} ${--release} ${--ready}]
+            set after [lmap instant $instants {if {$instant > $ready} {set instant} else continue}]
+            need $after 1 "samples after ready"
+            set moved [expr {([lindex [common $plot [lrange $after 0 0]] 0] - [lindex [common $plot [list ${--final}]] 0]) * 1e3}]
+            lappend figures up_ns [format %.2f [expr {($up - ${--release}) * 1e9}]] \
+                precharge_excursion_mv [format %.2f [expr {$excursion * 1e3}]] \
+                vcm_excursion_mv [format %.2f [expr {$pin_excursion * 1e3}]] \
+                ready_cm_error_mv [format %.3f [expr {abs($moved)}]] \
+                signed_ready_cm_error_mv [format %.3f $moved]
         }
     }
 } message]} {
