@@ -144,15 +144,77 @@ test held-function-input-at-fall {the input is taken where phi1e falls, not wher
     dict get $figures error_mv
 } -result 0.0000
 
-test held-wake {a held value settling by 5 percent a cycle meets 1 mV at a known sample} -body {
+# A wake record on a 1 ns grid with the clock of bench_raw: the outputs come
+# up from vss at 40 ns, precharge falls at 300.5 ns and ready rises at 400.5 ns.
+# During precharge outp rises by bump for 10 ns and the vcm pin dips by dip;
+# after it the common mode sits offset above vcm until 450 ns. The held value
+# held[k] shows from the rise that ends cycle k's track, once precharge is low.
+proc wake_raw {path held {bump 0.0} {dip 0.0} {offset 0.0}} {
+    set names {time v(clk) v(outp) v(outn) v(vcm) v(precharge) v(ready)}
+    set columns [lrepeat [llength $names] {}]
+    for {set step 0} {$step <= 100 * [llength $held] + 20} {incr step} {
+        set phase [expr {($step - 10) % 100}]
+        set cycle [expr {($step - 10) / 100}]
+        set index [expr {$phase >= 50 ? $cycle : $cycle - 1}]
+        set value 0.0
+        if {$step > 300 && $index >= 0 && $index < [llength $held]} {
+            set value [lindex $held $index]
+        }
+        set common [expr {$step < 40 ? 0.0 : 0.9}]
+        if {$step > 300 && $step < 450} {
+            set common [expr {$common + $offset}]
+        }
+        set raised [expr {$step >= 150 && $step < 160 ? $bump : 0.0}]
+        set pin [expr {$step >= 200 && $step < 205 ? 0.9 - $dip : 0.9}]
+        set row [list [expr {$step * 1e-9}] [expr {$step >= 10 && $phase < 50 ? 1.8 : 0.0}] \
+            [expr {$common + $raised + $value / 2.0}] [expr {$common - $value / 2.0}] $pin \
+            [expr {$step <= 300 ? 1.8 : 0.0}] [expr {$step <= 400 ? 0.0 : 1.8}]]
+        set column 0
+        foreach item $row {
+            lset columns $column end+1 $item
+            incr column
+        }
+    }
+    write_raw $path $names $columns
+    return $path
+}
+
+proc halving {count} {
     set held {}
-    for {set k 0} {$k < 40} {incr k} {
+    for {set k 0} {$k < $count} {incr k} {
         lappend held [expr {0.3 + 0.05 * pow(0.5, $k)}]
     }
-    set path [bench_raw [file join [temporaryDirectory] wake.raw] 40 $held]
+    return $held
+}
+
+test held-wake {a held value settling by 5 percent a cycle meets 1 mV at a known sample} -body {
+    set path [wake_raw [file join [temporaryDirectory] wake.raw] [halving 40]]
     # 0.05 x 0.5^k is under 1 mV from k = 6, read 1 ns before the rise that crosses at 109.5 + 100 k ns
     dict get [held wake $path --release 0 --final 3.909e-6] time_ns
 } -result 708.50
+
+test held-wake-precharge {the outputs' and the pin's excursions count once the outputs are up} -body {
+    set path [wake_raw [file join [temporaryDirectory] wake.raw] [halving 40] 0.04 0.025]
+    set figures [held wake $path --release 0 --final 3.909e-6]
+    lmap name {up_ns precharge_excursion_mv vcm_excursion_mv} {dict get $figures $name}
+} -result {40.00 40.00 25.00}
+
+test held-wake-ready-high {a common mode 2 mV high at the first sample after ready reads +2 mV} -body {
+    set path [wake_raw [file join [temporaryDirectory] wake.raw] [halving 40] 0 0 2e-3]
+    set figures [held wake $path --release 0 --final 3.909e-6]
+    lmap name {ready_cm_error_mv signed_ready_cm_error_mv} {dict get $figures $name}
+} -result {2.000 2.000}
+
+test held-wake-ready-low {a common mode 2 mV low at the first sample after ready reads -2 mV} -body {
+    set path [wake_raw [file join [temporaryDirectory] wake.raw] [halving 40] 0 0 -2e-3]
+    set figures [held wake $path --release 0 --final 3.909e-6]
+    lmap name {ready_cm_error_mv signed_ready_cm_error_mv} {dict get $figures $name}
+} -result {2.000 -2.000}
+
+test held-wake-never-up {outputs that stay at vss through precharge fail} -body {
+    set path [wake_raw [file join [temporaryDirectory] wake.raw] [halving 40] 0 0 0]
+    held wake $path --release 0 --final 3.909e-6 --up 1e-3 --vcm 0.5
+} -returnCodes error -match glob -result {*never came within 1.0 mV of vcm*}
 
 test held-settle {an exponential step read early and late gives its residual} -body {
     set time {}
