@@ -91,7 +91,7 @@ ACCURACY := build/accuracy
 accuracy: accuracy-normal accuracy-phase accuracy-fine
 	tclsh measure/agree.tcl sfdr_db 1.0 \
 	  $(ACCURACY)/normal/spec/sfdr/tt/post.log \
-	  $(ACCURACY)/phase/spec/sfdr/tt/post.log \
+	  $(ACCURACY)/phase/spec/sfdr/tt_phase_37.0/post.log \
 	  $(ACCURACY)/fine/spec/sfdr_fine/tt/post.log
 
 accuracy-normal: netlists layout

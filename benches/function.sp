@@ -12,7 +12,7 @@ vinp inp_src 0 sin(0.9 0.2 625k 0 0 0)
 vinn inn_src 0 sin(0.9 -0.2 625k 0 0 0)
 
 .options method=gear maxord=2
-.tran 0.1n 3.32u 0 0.5n
+.tran 0.1n 4.92u 0 0.5n
 .control
 save v(clk) v(outp) v(outn) v(inp) v(inn) v(xdut.phi1e) i(vdd)
 run

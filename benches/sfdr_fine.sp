@@ -4,7 +4,7 @@ Dousamp SFDR at 10 MS/s with tight transient accuracy
 
 * ten times tighter than the project's reltol, and a 10 ps step
 .options method=gear maxord=2 reltol=1e-5
-.tran 0.01n 7.72u 0 10p
+.tran 0.01n 9.32u 0 10p
 .control
 save v(clk) v(outp) v(outn) i(vdd)
 run

@@ -410,6 +410,42 @@ same deck run outside ``signoff``, with each transistor given the junction area
 and perimeter of one finger (0.29 µm of diffusion on each side), read
 0.349 µA, which is 13 nA more.
 
+Records: started while the common mode settled
+----------------------------------------------
+The ``sfdr`` record started eight cycles after the release, while the output
+common mode was still settling, so the tone's amplitude differed between the
+record's two halves and the skirt beside the tone moved the third harmonic
+with the input's phase. The deck was run to 12.52 µs at every corner
+(``signoff sim signoff/dousamp.toml sfdr --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0``) and the common mode read before each rise. Its steady part is
+not flat, since the even-order error of the sampled sine moves it in bin 2 by
+±0.3 mV at ``tt`` and ±1.3 mV at ``ss_cold``. Against the mean and even bins
+of the last 64 reads, the common mode stays within 0.1 mV from the 9th read
+after the release at ``tt``, ``ss_hot`` and ``ff_hot`` and from the 12th at
+``ss_cold``.
+
+Every judged record now starts at the 24th read after the release (``sfdr``,
+``sfdr_fine``, ``function`` and the model's own records), and the hold-step
+runs of the model put their first level in the 24th track phase on the high
+range and the 16th on the low range. The row ``sfdr_settled`` holds the
+drift of the common mode over the record within 0.1 mV at every corner.
+
+==========  ===================  ===================
+Corner      SFDR, first read 8   SFDR, first read 24
+==========  ===================  ===================
+``tt``      98.10 dB             93.33 dB
+``ss_cold`` 86.23 dB             85.75 dB
+``ss_hot``  84.09 dB             79.61 dB
+``ff_hot``  89.41 dB             88.88 dB
+==========  ===================  ===================
+
+The figures at the 8th read come from the 12.52 µs runs, read with
+``measure/held.tcl``. Those at the 24th come from the same runs at ``ss_hot``
+and ``ff_hot``, and from the committed 9.32 µs deck at ``tt`` and
+``ss_cold``. All were made before the last changes to precharge. A settled
+record gives a lower SFDR at ``tt`` and ``ss_hot``, since the skirt of the
+unsettled one partly cancelled the third harmonic.
+
 Model: first track phase after precharge skipped
 ------------------------------------------------
 The sequencer bench first reported 16 failures, all of the held output at the

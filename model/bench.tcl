@@ -159,6 +159,12 @@ set parameters [dict create temperature_c $env(SIGNOFF_TEMP) vcm_v $vcm source_o
 set notes {}
 set runs {}
 
+# Start the records where the sfdr bench starts its record, so that both are settled
+set config [slurp [file join $root signoff dousamp.toml]]
+if {![regexp {post = "tclsh measure/held.tcl sfdr sfdr.raw --release (\S+) --skip (\d+) --count} $config -> sfdr_release sfdr_skip]} {
+    fail "no --release and --skip in the sfdr bench of signoff/dousamp.toml"
+}
+
 # Start the block runs and the transistors' sfdr deck together
 start switch benches/model_switch.sp
 foreach range {0 1} prefix {high low} {
@@ -241,7 +247,7 @@ puts "model: parameters written to $params"
 # Run the transistors' sfdr deck and measure it as the sfdr bench does
 lassign [finish sfdr] folder
 set held [list tclsh [file join $root measure held.tcl] sfdr [file join $folder sfdr.raw] \
-    --release 412e-9 --skip 8 --count $sfdr_samples --vdd $vdd --spectrum [file join $dir sfdr.spectrum]]
+    --release $sfdr_release --skip $sfdr_skip --count $sfdr_samples --vdd $vdd --spectrum [file join $dir sfdr.spectrum]]
 if {[catch {exec {*}$held 2>@1} output]} {
     fail "sfdr: held.tcl failed: $output"
 }
@@ -257,12 +263,12 @@ if {[catch {exec iverilog -g2012 -o $binary [file join $root model dousamp_model
 
 # Run one model record and return its spectrum's figures
 proc record {name samples bin range noise seed} {
-    global dir binary params
+    global dir binary params sfdr_skip
     set path [file join $dir $name.record]
     file delete $path
     puts "model: recording $samples samples on range $range, noise $noise"
     set start [clock seconds]
-    if {[catch {exec vvp -n $binary +params=$params +samples=$samples +bin=$bin +range=$range +noise=$noise +seed=$seed +out=$path 2>@1} output]} {
+    if {[catch {exec vvp -n $binary +params=$params +samples=$samples +skip=$sfdr_skip +bin=$bin +range=$range +noise=$noise +seed=$seed +out=$path 2>@1} output]} {
         fail "$name: vvp failed: $output"
     }
     if {[regexp -nocase -line {^(.*(error|fatal|warning).*)$} $output -> line]} {

@@ -4,7 +4,6 @@
 
 module record_tb;
 
-    localparam int SKIP = 8;
     localparam real PI = 3.14159265358979323846;
 
     logic clk;
@@ -17,6 +16,7 @@ module record_tb;
     real outn;
 
     int samples;
+    int skip;
     int bin;
     int range_value;
     string out_path;
@@ -40,9 +40,11 @@ module record_tb;
     initial begin
         if (!$value$plusargs("samples=%d", samples)) $fatal(1, "record_tb: no +samples=N given");
         if (!$value$plusargs("bin=%d", bin)) $fatal(1, "record_tb: no +bin=K given");
+        if (!$value$plusargs("skip=%d", skip)) $fatal(1, "record_tb: no +skip=N given");
         if (!$value$plusargs("range=%d", range_value)) $fatal(1, "record_tb: no +range=0|1 given");
         if (!$value$plusargs("out=%s", out_path)) $fatal(1, "record_tb: no +out=FILE given");
         if (samples < 4 || bin < 1 || 2 * bin >= samples) $fatal(1, "record_tb: bin %0d does not fit %0d samples", bin, samples);
+        if (skip < 0) $fatal(1, "record_tb: skip must not be negative");
         if (range_value != 0 && range_value != 1) $fatal(1, "record_tb: range must be 0 or 1");
         range = range_value[0];
         period = range ? 400.0 : 100.0;
@@ -90,7 +92,7 @@ module record_tb;
         repeat (3) @(posedge clk);
         #2.0;
         precharge = 1'b0;
-        repeat (SKIP) @(posedge clk);
+        repeat (skip) @(posedge clk);
         for (int index = 0; index < samples; index++) begin
             #(period - 1.0);
             $fdisplay(file, "%.12e", outp - outn);

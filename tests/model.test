@@ -230,7 +230,7 @@ proc model_binary {} {
 proc model_record {name overrides samples bin range noise} {
     set params [model_parameters [file join [temporaryDirectory] $name.params] $overrides]
     set record [file join [temporaryDirectory] $name.record]
-    exec vvp -n [model_binary] +params=$params +samples=$samples +bin=$bin +range=$range +noise=$noise +seed=1 +out=$record
+    exec vvp -n [model_binary] +params=$params +samples=$samples +skip=24 +bin=$bin +range=$range +noise=$noise +seed=1 +out=$record
     spectrum::analyse [spectrum::load $record] $bin
 }
 
@@ -269,7 +269,7 @@ test model-missing {a parameter file without a parameter fails} -body {
     set channel [open $params w]
     puts -nonewline $channel [regsub -line {^low_tau_ns .*\n} $text ""]
     close $channel
-    exec vvp -n [model_binary] +params=$params +samples=64 +bin=31 +range=0 +noise=0 +out=[file join [temporaryDirectory] missing.record]
+    exec vvp -n [model_binary] +params=$params +samples=64 +skip=24 +bin=31 +range=0 +noise=0 +out=[file join [temporaryDirectory] missing.record]
 } -returnCodes error -match glob -result {*parameter low_tau_ns is missing*}
 
 cleanupTests
