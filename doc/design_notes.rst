@@ -426,3 +426,91 @@ Model: fits in integer arithmetic
 The polynomial fit of the end-of-hold error divided in integers when the
 levels were whole numbers, and a test with whole-number levels caught it. The
 fit now works in floating point throughout.
+
+Wake-up: outputs pulled off ``vcm`` while the bias comes up
+-----------------------------------------------------------
+With the holds of the precharge in place, ``wake`` still gave a precharge
+excursion of 310, 351, 307 and 176 mV at ``tt``, ``ss_cold``, ``ss_hot`` and
+``ff_hot``, against the 100 mV that the precharge should hold. The waveforms at
+``tt`` showed three causes. The PMOS cascode line was parked at ``vdd``, and
+only its 40 µA sink pulled it down, so the cascodes blocked the top current
+until about 350 ns while the sinks pulled both outputs to 0.6 V. The NMOS
+cascode line was parked at ``vss`` and charged by 10 µA into about 3.8 pF.
+The top-source line and the sink line each took some 150 ns to move, because
+the bias's own ``vp`` line carried 5 µA into about 1.5 pF, which held back
+every line behind it by about 100 ns.
+
+The PMOS cascode line is now parked low and the NMOS cascode line high, each
+with a switch that cuts its diode in power-down, so both lines start on their
+own side of the final level and the diodes pull them in. The pull-ups on the
+PMOS cascode sources went with the old parking, since the cascode gate no
+longer rises at power-down. Parked at the rails themselves, the lines
+overstressed their diodes. ``stress`` at ``ff_hot`` gave 2.176 V on the NMOS
+cascode diode ``MNCBIAS``, whose gate and drain sat at ``vdd`` while its source
+switch pulled the source to ``vss``. Each line is therefore parked a threshold
+from its rail, through an NMOS follower from ``vdd`` and a PMOS follower to
+``vss``.
+
+The ``vp`` branch of the bias runs at 20 µA, the cascode gate branches at 5 µA,
+the top-source line at 20 µA into two OTA diodes and the sink line at 40 µA
+into four, which takes about 80 µA more from the supply (``sfdr`` at ``tt``
+gives 1.118 mW against the 1.2 mW limit). The sink line must rise ahead of the
+top-source line. When the top-source line led (30 µA into three diodes, at
+``ss_cold``), the tail current lifted the folding nodes to 1.5 V, and their
+fall then kicked the NMOS cascode line down and the outputs up to 1.3 V.
+
+Parking the NMOS cascode line high joins the outputs to the folding nodes and
+the tail from the start of precharge, so the first, unboosted tie pulses
+charge more capacitance from the ``vcm`` pin, and the pin dips by more than
+before (``vcm_excursion_mv`` below).
+
+Wake-up: common-mode step at release
+------------------------------------
+At release the output common mode stepped by about -34 mV at ``tt`` and
+recovered by a factor of about 0.55 a cycle, so the first sample after
+``ready`` was 18.9 mV from its final value. The precharge holds the control
+node at ``cmref``, but in run the loop settles the control node to a level
+about 10 mV lower, set by the top sources, which run below their rating. The
+control node's own gate capacitance, several times the sense and switched
+capacitors, then takes its charge for that step from the sense capacitors, so
+the outputs move by about 3.6 times the step. The replica sink ``MREFN`` is
+now 10% wider, which brings ``cmref`` within a few mV of the level in run at
+the four corners and the run's common mode near ``vcm``.
+
+A replica cannot close the rest. The level that the loop settles to in run is
+4 to 7 mV above the one a DC run of the OTA gives at the same bias (the same
+DC run with the outputs at 0.9 V and the inputs at ``vcmi``), and that offset
+differs between corners, so no fixed size puts ``cmref`` within the 0.5 mV
+that a 1 mV error at ``ready`` would need. Closing it needs a precharge in
+which the switched-capacitor loop itself settles the control node, with a
+larger switched capacitor while precharge is high, or more cycles between the
+end of precharge and ``ready``.
+
+``signoff sim signoff/dousamp.toml wake --corner C --samples 0`` for each
+corner, on the extracted sampler and the schematic of the other leaves. The
+figures before the change at ``ss_hot`` and ``ff_hot`` come from the same
+bench on the tree before it, with fewer digits:
+
+===========================  =========  ===========  ==========  ==========
+Figure                       ``tt``     ``ss_cold``  ``ss_hot``  ``ff_hot``
+===========================  =========  ===========  ==========  ==========
+excursion before, mV         310.17     351.15       307         176
+excursion after, mV          121.26     124.09       98.77       99.16
+``vcm`` pin before, mV       296.51     325.52       275         355
+``vcm`` pin after, mV        442.44     355.06       351.62      365.13
+ready error before, mV       -18.931    -27.373      -12.4       -20.3
+ready error after, mV        -5.647     -4.330       1.857       -3.340
+===========================  =========  ===========  ==========  ==========
+
+The wake time stays at 497.1 ns at every corner, since the sequencer's
+counts are unchanged. The excursion is still above 100 mV at ``tt`` and
+``ss_cold``. With the lines parked at the rails it was 94.41 mV at ``tt`` and
+263.22 mV at ``ss_cold``, so the threshold parking trades the two corners.
+The outputs now rise above ``vcm`` while the PMOS cascode line falls to its
+level through its 40 µA sink and the sink line is a few percent short of its
+level.
+
+``pd`` at ``ff_hot`` gives 0.595 µA, within the 2 µA limit but above the
+0.336 µA recorded for the sequencer above. The tree before this change was
+not rerun, so how much of the rise comes from the parking followers and diode
+switches is not known.
