@@ -13,10 +13,10 @@ vvcm vcm 0 0.9
 vvcmi vcmi 0 {vcmi}
 
 * sink the p bias currents, source the n ones
-* The sink line takes two units, as the bias block feeds two diodes there.
-ip1 ibias_p1 0 {ibias}
+* The top-source line takes two units and the sink line four, as the bias block feeds them.
+ip1 ibias_p1 0 {2*ibias}
 ip2 ibias_p2 0 {ibias}
-in1 0 ibias_n1 {2*ibias}
+in1 0 ibias_n1 {4*ibias}
 in2 0 ibias_n2 {ibias}
 venable enable 0 {vdd}
 
