@@ -550,3 +550,16 @@ level.
 0.336 µA recorded for the sequencer above. The tree before this change was
 not rerun, so how much of the rise comes from the parking followers and diode
 switches is not known.
+
+OTA benches: bias lines fed with one unit
+-----------------------------------------
+When the OTA's sink line took two diode units and then four, and its
+top-source line two, ``ota_dc`` and ``ota_hold`` still fed each line with one
+10 µA unit, so the sinks and sources ran at a half or a quarter of their
+current in those benches. ``ota_dc`` then read 63.38 dB at ``ss_hot`` and
+63.51 dB at ``ff_hot`` against the own row's 66 dB, while the whole circuit,
+fed by the bias block, was not affected. Both benches now feed the top-source
+line with two units and the sink line with four, as the bias block does, and
+``signoff sim signoff/dousamp.toml ota_dc --corner tt,ss_hot,ff_hot
+--samples 0`` gives 70.27, 66.35 and 66.90 dB, and 65.12 dB at ``ff_hot``
+with 1.62 V.
