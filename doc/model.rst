@@ -68,7 +68,9 @@ grid sees the settling curve at its own instant.
 The output common mode is ``vcm + cm_offset_v`` plus a decaying part that
 starts at ``cm_first_v`` in the first sampled cycle after precharge and falls
 by ``cm_ratio`` at every later rising edge of ``clk``. This is the decay
-that the whole circuit shows after its three-cycle precharge.
+that the whole circuit shows after precharge. The record testbench reads its
+first sample where the ``sfdr`` bench does, at the 24th read after the
+release (``+skip``), by which the decay is gone.
 
 Note that the differential output is right from the first hold after the
 bias is up, whatever the precharge. The whole circuit's first sample within
@@ -122,7 +124,8 @@ Names with the prefix ``high_`` belong to the 10 MS/s range, ``low_`` to the
 ``model_switch.sp`` is the ``switches`` deck's input-switch measurement at
 seven levels. ``model_hold.sp`` and ``model_hold_low.sp`` run the whole circuit
 from power-down through precharge, hold zero input until the common mode has
-settled, and then sample one level a cycle over ±0.4 V differential, 16 levels
+settled (24 cycles after the release on the 10 MS/s range, 16 on the
+2.5 MS/s range), and then sample one level a cycle over ±0.4 V differential, 16 levels
 on the 10 MS/s range and 8 on the 2.5 MS/s range. The levels alternate in
 sign, as samples near fs/2 do, and each is read at the end of its hold against
 the input at the fall of ``phi1e``. A third-order polynomial is fitted to these
@@ -164,74 +167,55 @@ Last run
 --------
 
 The figures below come from the bench at ``tt`` on the extracted sampler core
-(``signoff sim signoff/dousamp.toml model --corner tt``).
+(``signoff sim signoff/dousamp.toml model --corner tt``), on the tree in which
+the records first started at the 24th read after the release, before the
+later wake-up changes to the bias and the OTA.
 
 =========================  ===========
 Figure                     Value
 =========================  ===========
-``transistor_sfdr_db``     98.875 dB
-``sfdr_db``                94.025 dB
-``sfdr_delta_db``          4.850 dB
-``hd3_db``                 -94.025 dBc
-``sndr_high_db``           64.322 dB
-``sndr_low_db``            65.156 dB
+``transistor_sfdr_db``     93.331 dB
+``sfdr_db``                93.963 dB
+``sfdr_delta_db``          0.632 dB
+``hd3_db``                 -93.963 dBc
+``sndr_high_db``           64.310 dB
+``sndr_low_db``            65.154 dB
 =========================  ===========
 
-The model misses ``model_sfdr`` (at most 3 dB) by 1.85 dB. In both records the
-largest spur is the third harmonic. The hold-step run gives a cubic
-end-of-hold error of -4.97e-4 V/V³ on the 10 MS/s range, which puts the third
-harmonic of the 0.4 V sine at -94.0 dBc, while the transistors' sine record
-shows -98.9 dBc. A least-squares fit to the same 16 levels that adds the
-previous sample as a further term leaves the cubic term at -4.95e-4, so the
-difference is not a memory of the previous sample. A fit of the transistors'
-64 held samples against the input at each sampling instant gives an in-phase
-cubic term of -2.77e-4 and a quadrature one (on the cube of the input's slope,
-at the same scale) of -0.64e-4. The transistors' third harmonic thus depends
-on the moving input, which a hold-step run with its input at rest in each
-track phase does not show. Because the two sides cancel every even term of a
-side's error in level and slope, such a term must be odd in them, for
-example an on-resistance that moves with the square of the slope, and the
-model has no such term.
+The model meets ``model_sfdr`` (at most 3 dB) with 2.37 dB to spare. In both
+records the largest spur is the third harmonic. The hold-step run gives a
+cubic end-of-hold error of -5.00e-4 V/V³ on the 10 MS/s range, from 16 levels
+with a fit residual of at most 1.19 µV, and puts the model's third harmonic
+at -94.0 dBc. The bench took about 4 minutes. The runs overlap, and the
+transistors' ``sfdr`` deck, the longest, took 158 s, the hold-step runs 85 s
+and 88 s.
 
-On the circuit before the enlarged hold capacitors of the switches and the
-clamped folding nodes of the OTA, the same bench gave 97.244 dB for the
-transistors, 94.182 dB for the model and 3.062 dB apart. There the 10 MS/s
-hold-step deck was also run once at ``reltol`` 1e-5 with a 10 ps step (20.6
-minutes on one core, outside the bench), and its cubic term was -4.97e-4
-against -4.88e-4 at the bench's accuracy, so the static term does not come
-from the transient accuracy. The transistors' ``sfdr`` deck was not rerun at
-that accuracy.
+Earlier miss
+------------
 
-Against the transistors' ``sfdr`` deck at ``reltol`` 1e-5 with a 10 ps step
-(97.564 dB, ``make accuracy``) the gap is 3.54 dB, so the miss does not come
-from the transient accuracy of the transistor run alone.
-
-Three attempts were made to bring the model within 3 dB, and none was kept:
+Until the records were settled, the transistors' ``sfdr`` deck read its first
+sample eight reads after the release, while the output common mode still
+settled, and gave 98.875 dB against the model's 94.025 dB, 4.85 dB apart.
+The difference was first taken for a model error, and three attempts were
+made on the model before its cause was found. None was kept:
 
 ==============================================================  ===============
 Attempt                                                         Cubic term
 ==============================================================  ===============
-bench as it stands, 16 levels at rest                           -4.97e-4 V/V³
+bench as it stood, 16 levels at rest                            -4.97e-4 V/V³
 previous sample added to the fit as a further term              -4.95e-4 V/V³
 hold-step deck at ``reltol`` 1e-5 and a 10 ps step              -4.97e-4 V/V³
 input moving in track (a 0.4 V sine at 29/64 of the clock in    -6.58e-4 V/V³
 the hold-step deck), fitted with a term in its slope
 ==============================================================  ===============
 
-The third row ran on the earlier circuit, against -4.88e-4 at the bench's
+The third row ran on an earlier circuit, against -4.88e-4 at the bench's
 accuracy. The last ran ``benches/model_hold.sp`` with the sine in place of the
-stepped levels, outside the bench, on the composed deck of the model bench's
-run at ``tt``. Its slope term is a timing offset of 0.32 ns, and what is left
-of the cubic would put the model's third harmonic at about -91 dBc, further
-from the transistors. For a single sine the cube of the level and the level
-times the square of the slope cannot be told apart, so one moving-input run
-cannot separate them, and no further model term was added. The row stands as
-missed in ``signoff/pending`` with its best figure, 4.85 dB.
-
-The bench took 8 min 34 s on one core, on a machine that was running other
-simulations at the same time. The transistors' ``sfdr`` deck took 270 s, the
-two hold-step runs 97 s and 85 s, the switch run 25 s, the noise and bias
-runs 6 s, and the three model records 28 s.
+stepped levels, outside the bench, and its slope term came out as a timing
+offset of 0.32 ns. The unsettled record left a skirt beside the tone that
+added to or cancelled the third harmonic with the input's phase (95.3 dB with
+the input 37° later), and the transistors' figure came down to the model's
+once the record started in steady state (transient accuracy notes).
 
 With the planted fault ``bootstrap_to_vss`` applied to a copy of the tree,
 the p input switch's on-resistance rises from 139 Ω at 0.6 V to 83 kΩ at
