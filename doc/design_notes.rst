@@ -286,6 +286,30 @@ row ``ota_gain_lowv`` in ``signoff/pending``. SFDR at that crossing is
 --corner ff_hot --at vdd=1.62 --samples 0``), so the shortfall does not show
 at the output.
 
+After the faster bias lines of the wake-up changes and with the OTA benches
+fed as the bias block feeds the OTA, ``ota_dc`` gives 65.12 dB at that
+crossing. Two more attempts were taken to whole-circuit runs (``signoff sim
+signoff/dousamp.toml sfdr function settle settle_high wake startup pd stress
+noise loop ota_dc switches clocks --corner tt,ss_cold,ss_hot,ff_hot --samples
+0`` for the first, and ``settle_high wake stress`` at the same corners for
+the second):
+
+=========================================  ===========  ================================================
+Change                                     Lowest gain  What else moved
+=========================================  ===========  ================================================
+input pair 154/0.9 (128/0.75 before)       66.31 dB     ``settle_high`` 0.81 mV at ``ss_hot`` (0.46 mV
+                                                        before), above the converter's 0.78 mV step;
+                                                        ``sfdr`` 76.1 dB at ``ss_hot``
+PMOS cascodes 480/1.5, NMOS cascodes       66.01 dB     ``wake_precharge`` 220 mV at ``ss_cold``
+200/2                                                   (124 mV without it), as the heavier cascode gate
+                                                        lines come up late
+=========================================  ===========  ================================================
+
+A longer input pair loads the summing nodes and slows the hold, and longer
+cascodes load bias lines that must come up within precharge, so each gain
+step moves another figure past its limit. Neither was kept, and the row is
+marked out of reach with these records.
+
 Over-voltage with fast transistors at -40 °C
 --------------------------------------------
 The ``stress`` bench at the crossing of fast transistors, -40 °C and 1.98 V
