@@ -314,6 +314,7 @@ proc bootswitch::draw {side width fingers cap tracked top phase phase_n x y flip
     set mn [mos MN$side nfet_01v8 1 0.5 1 $mn_x $n2]
     set mk [mos MK$side nfet_01v8 1 0.5 1 $mn_x [expr {$n2 + 2.74 + $gap}]]
     set mj [mos MJ$side nfet_01v8_lvt 2 0.15 1 $mj_x $n2]
+    set mf [mos MF$side nfet_01v8 0.42 0.15 1 $mj_x [expr {$n2 + 3.57}]]
     set mx [mos MX$side nfet_01v8 4 0.15 1 $mx_x $n2]
     set md [mos MD$side nfet_01v8 4 0.15 1 $md_x $n2]
     set mi [mos MI$side pfet_01v8 2 0.15 1 $mi_x [expr {$well + 0.18}]]
@@ -322,7 +323,7 @@ proc bootswitch::draw {side width fingers cap tracked top phase phase_n x y flip
     set mp [mos MP$side pfet_01v8 3 0.15 1 $mp_x [expr {$well + 0.18}]]
 
     # Widen the single-finger gate contacts to the metal1 minimum area
-    foreach device [list $mb $mc $mj $mx $md $mi $my $mt $mp] {
+    foreach device [list $mb $mc $mj $mf $mx $md $mi $my $mt $mp] {
         foreach level [list [dict get $device bottom_pad] [dict get $device top_pad]] {
             pad metal1 [dict get $device x] $level 0.42 0.23
         }
@@ -489,6 +490,18 @@ proc bootswitch::draw {side width fingers cap tracked top phase phase_n x y flip
     via1 $hold_x $row_via
     via2 $hold_x $row_via h 0.5
     rect metal3 [expr {$hold_x - 0.25}] $mh_high [expr {$hold_x + 0.25}] $hold_top
+
+    # Tie MF's gate and drain to the top gate contact of MX, on phase_n,
+    # and its source to the hold riser
+    set mf_pad [dict get $mf top_pad]
+    set mx_top [dict get $mx top_pad]
+    rect metal1 [expr {$mj_x - 0.21}] [expr {min($mf_pad, $mx_top) - 0.115}] \
+        [expr {$mx_x + 0.21}] [expr {max($mf_pad, $mx_top) + 0.115}]
+    rect metal1 [expr {[strip $mf 1] - 0.115}] [expr {[dict get $mf high] - 0.1}] \
+        [expr {[strip $mf 1] + 0.115}] $mf_pad
+    set mf_source [expr {[dict get $mf y] - 0.05}]
+    via1 $hold_x $mf_source
+    via2 $hold_x $mf_source h 0.5
 
     # Join cas between MJ, MX and MD
     set cas_y [dict get $mj top_pad]
