@@ -922,13 +922,20 @@ set input(n) [bootswitch inn 16 4 20 inn topn phi1 phi1_n $inner 33.0 1]
 set flip(p) [bootswitch fap 6 2 19 outp topp phi2 phi2_n [expr {-$inner - $flip_width}] 9.5 0]
 set flip(n) [bootswitch fan 6 2 19 outn topn phi2 phi2_n $inner 9.5 1]
 
+# Lay a vdd shield between each pair of phase rails. Side by side over the
+# whole width, a phase rising beside its own complement lifted that line
+# 0.1 V past vdd while turning off its driver, and any other pair still
+# lifted a line 0.07 V.
 set north(vdd) {76.0 76.8}
 set north(phi1) {77.4 78.2}
-set north(phi1_n) {78.8 79.6}
-set north(phi2) {80.2 81.0}
-set north(phi2_n) {81.6 82.4}
+set north(phi1_n) {80.2 81.0}
+set north(phi2) {83.0 83.8}
+set north(phi2_n) {85.8 86.6}
+set shields {{78.8 79.6} {81.6 82.4} {84.4 85.2}}
 set riser_x [expr {$inner + $input_width + 1.5}]
-foreach net {vss vdd phi1 phi1_n phi2 phi2_n} {
+
+# Order the risers so that no phase runs beside its own complement
+foreach net {vss vdd phi1 phi2 phi1_n phi2_n} {
     set riser($net) $riser_x
     set riser_x [expr {$riser_x + 1.4}]
 }
@@ -977,6 +984,12 @@ foreach side {p n} {
             [expr {$x + 0.4}] $y1
         stack m2 m3 [expr {$x - 0.2}] [expr {$y0 + 0.1}] [expr {$x + 0.2}] [expr {$y1 - 0.1}]
     }
+    set x [expr {$out * $riser(vdd)}]
+    foreach shield $shields {
+        lassign $shield y0 y1
+        span m3 [expr {$x - 0.4}] [lindex $north(vdd) 1] [expr {$x + 0.4}] $y1
+        stack m2 m3 [expr {$x - 0.2}] [expr {$y0 + 0.1}] [expr {$x + 0.2}] [expr {$y1 - 0.1}]
+    }
     set x [expr {$out * $riser(vss)}]
     lassign $rail(vss) y0 y1
     span m3 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] [expr {[tcl::mathfunc::max {*}[dict get $reach vss]] + 0.3}]
@@ -984,8 +997,8 @@ foreach side {p n} {
 }
 
 # Rails above the switches, and vss under the whole cell
-foreach name [array names north] {
-    lassign $north($name) y0 y1
+foreach rail_y [concat [lmap name [array names north] {set north($name)}] $shields] {
+    lassign $rail_y y0 y1
     rect m2 [expr {-$riser(phi2_n) - 0.5}] $y0 [expr {$riser(phi2_n) + 0.5}] $y1
 }
 lassign $rail(vss) y0 y1
