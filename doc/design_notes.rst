@@ -328,6 +328,61 @@ clock gate that lets a started track phase finish, which changes the clock
 generator and every whole-circuit run. The case stands as the own row
 ``stress_pair_cold`` in ``signoff/pending`` with its best figure, 2.1099 V.
 
+Over-voltage at -40 °C: hold kick, phase coupling and ``run_request``
+---------------------------------------------------------------------
+With ``run`` falling only while ``clk`` is low, ``signoff sim
+signoff/dousamp.toml stress --corner ff_hot`` still gave 2.1246 V at -40 °C on
+``MIinp`` and 2.0821 V at 85 °C on the clock generator's ``MPRUN1``. Three
+separate kicks lay behind them, and each one hid the next.
+
+The hold node of every switch went 0.08 to 0.145 V below ``vss`` at each
+turn-off, the most at the stops from run. The complement phase rises before
+the phase falls, so ``MX`` discharges the gate while ``MT`` still joins it to
+the upper plate, and the lower plate falls by about 1 V in 0.15 ns. That edge
+couples into the hold node through ``MH`` while ``MJ`` lets go and before
+``MI`` turns on. Reordering the clock generator's drivers so that each phase
+falls before its complement rises kept the hold node within 5 mV of ``vss``,
+but it cut the time from one boosted gate falling through 1.2 V to the other
+rising through it from 1.24 ns to 0.36 ns at -40 °C, so it was dropped. Each
+switch now has a minimum-size NMOS diode (``MF``) from its complement phase
+to its hold node. It conducts only while the complement is above the hold
+node, which happens at turn-off, and holds the node up while the lower plate
+falls. At turn-on the complement falls first, so the diode stays off. It sits
+above ``MJ`` and takes the complement from the top gate contact of ``MX``.
+
+With the hold node fixed, ``MIfap`` read 2.0857 V, because ``phi2`` rose
+0.105 V above ``vdd`` at each of its turn-offs (``phi1`` 0.091 V). The
+extracted sampler had 18.8 fF between ``phi2`` and ``phi2_n`` and 14.9 fF
+between ``phi1`` and ``phi1_n``, mostly from the phase rails that run side by
+side across the cell above the switches. The rising complement lifted its
+phase while it also turned off that phase's pull-up. A ``vdd`` shield now lies
+between each pair of phase rails, and the risers are ordered so that no phase
+runs beside its own complement. No phase line now leaves the rails by more
+than 30 mV, and the cell is 4.2 µm taller.
+
+``run_request`` dipped to -0.108 V at -40 °C when ``precharge`` fell. The
+node carries only two gates, and ``MN2`` pulls it down through its channel
+charge and gate overlap before ``MP2`` turns on. A 3 by 3 µm capacitor now
+loads it, and the dip is 26 mV.
+
+The same command, before and after:
+
+========================  ========  ========
+Row                       Before    After
+========================  ========  ========
+``stress_pair``           2.0821 V  2.0738 V
+``stress_junction``       0.2582 V  0.2511 V
+``stress_pair_cold``      2.1246 V  2.0887 V
+``stress_junction_cold``  0.2538 V  0.2531 V
+========================  ========  ========
+
+Both pair figures that remain come from the OTA's precharge hold inverter
+(``MPCHN3``). Its output ``hold`` drives only the gate of ``MCMTIE``, and the
+fast rise of ``hold_n`` when ``precharge`` falls lifts it 0.109 V above
+``vdd`` at -40 °C before it falls. Every other device stays within 2.07 V at
+85 °C and 2.062 V at -40 °C. The clock rows and the sampler's own row are
+unchanged.
+
 Sequencer: precharge counts from the wake runs
 ----------------------------------------------
 The precharge count was first set from the bench, which held precharge for
