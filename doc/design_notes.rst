@@ -380,8 +380,16 @@ Both pair figures that remain come from the OTA's precharge hold inverter
 (``MPCHN3``). Its output ``hold`` drives only the gate of ``MCMTIE``, and the
 fast rise of ``hold_n`` when ``precharge`` falls lifts it 0.109 V above
 ``vdd`` at -40 °C before it falls. Every other device stays within 2.07 V at
-85 °C and 2.062 V at -40 °C. The clock rows and the sampler's own row are
-unchanged.
+85 °C and 2.062 V at -40 °C. A 3 by 3 µm capacitor from ``hold`` to ``vss``,
+tried in a copy of the generated deck at -40 °C, brought the pair figure to
+2.061 V.
+
+The clock rows and ``switch_input`` on the drawn core read as before, and the
+held error of ``function`` moves by less than 2 µV at every corner. SFDR at
+``tt`` reads 97.2 dB against 98.1 dB before, but in both versions it moves by
+about 5 dB when the sine starts 40° later (92.6 dB now, 92.9 dB before). With
+``reltol`` at 1e-5 in a copy of the deck it reads 98.5 dB now and 98.6 dB
+before, so the difference is the simulator's.
 
 Sequencer: precharge counts from the wake runs
 ----------------------------------------------
