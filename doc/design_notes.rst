@@ -386,10 +386,13 @@ tried in a copy of the generated deck at -40 °C, brought the pair figure to
 
 The clock rows and ``switch_input`` on the drawn core read as before, and the
 held error of ``function`` moves by less than 2 µV at every corner. SFDR at
-``tt`` reads 97.2 dB against 98.1 dB before, but in both versions it moves by
-about 5 dB when the sine starts 40° later (92.6 dB now, 92.9 dB before). With
-``reltol`` at 1e-5 in a copy of the deck it reads 98.5 dB now and 98.6 dB
-before, so the difference is the simulator's.
+``tt`` reads 97.2 dB against 98.1 dB before. With ``reltol`` at 1e-5 in a copy
+of the deck it reads 98.5 dB now and 98.6 dB before, and 93.7 dB in both when
+the sine starts 40° later, so in either version the figure moves by 5 dB with
+the input's phase. ``sfdr_mismatch`` reads 92.2 dB at its worst sample against
+97.2 dB before. The added devices change the mismatch draws, so the samples
+are not the same circuits, and that sample still reads 92.7 dB at ``reltol``
+1e-5.
 
 Sequencer: precharge counts from the wake runs
 ----------------------------------------------
