@@ -408,6 +408,15 @@ fast rise of ``hold_n`` when ``precharge`` falls lifts it 0.109 V above
 tried in a copy of the generated deck at -40 °C, brought the pair figure to
 2.061 V.
 
+That capacitor (``CHOLD``) is now in the OTA. The same run then read 2.0813 V
+at -40 °C on the output reset ``MRESET``. One cycle after ``enable`` rises the
+second ``phi1b`` pulse reaches 2.38 V while both outputs are still near 0.3 V
+on their way up. ``CF1``, the divider capacitor of the ``phi1b`` booster, is
+now 8.3 µm square instead of 8 µm, which lowers every ``phi1b`` pulse by
+about 1%. ``signoff sim signoff/dousamp.toml stress --corner ff_hot
+--samples 0`` gives 2.0638 V at 85 °C and 2.0628 V at -40 °C, with
+``stress_junction`` 0.2512 V and 0.2529 V, and the clock rows read as before.
+
 The clock rows and ``switch_input`` on the drawn core read as before, and the
 held error of ``function`` moves by less than 2 µV at every corner. SFDR at
 ``tt`` reads 97.2 dB against 98.1 dB before. With ``reltol`` at 1e-5 in a copy
