@@ -90,31 +90,42 @@ proc hold::settling {plot start read} {
 # Common-mode settling over successive reads: the ratio by which the error
 # falls each cycle, the error at the first read, and the steady offset. The
 # ratio is fitted to the differences between successive reads, which do not
-# depend on the offset, for as long as they keep their sign and exceed 0.2 mV.
+# depend on the offset, from the first read after which they keep their sign
+# and exceed 0.2 mV for three steps or more. A common mode that never steps
+# that far is taken as settled, with a ratio of zero.
 proc hold::common_mode {values} {
     if {[llength $values] < 8} {
         error "hold: [llength $values] common-mode reads, 8 needed"
     }
+    set steps [lmap value [lrange $values 0 end-1] next [lrange $values 1 end] {expr {$value - $next}}]
+
+    # find the start of the geometric decay
     set xs {}
     set ys {}
-    set sign ""
-    foreach value [lrange $values 0 end-1] next [lrange $values 1 end] {
-        set step [expr {$value - $next}]
-        if {$sign eq ""} {
-            set sign [expr {$step < 0 ? -1.0 : 1.0}]
+    for {set start 0} {$start < [llength $steps]} {incr start} {
+        set xs {}
+        set ys {}
+        set sign [expr {[lindex $steps $start] < 0 ? -1.0 : 1.0}]
+        foreach step [lrange $steps $start end] {
+            if {$step * $sign < 2e-4} break
+            lappend ys [expr {log($step * $sign)}]
+            lappend xs [llength $xs]
         }
-        if {$step * $sign < 2e-4} break
-        lappend ys [expr {log($step * $sign)}]
-        lappend xs [llength $xs]
+        if {[llength $xs] >= 3} break
     }
-    if {[llength $xs] < 3} {
-        error "hold: the common mode settles within [llength $xs] reads, too few to fit"
+
+    # fit its ratio, or take the common mode as settled
+    set ratio 0.0
+    if {[llength $xs] >= 3} {
+        lassign [fit::polynomial $xs $ys 1] intercept rate
+        set ratio [expr {exp($rate)}]
+        if {$ratio >= 1.0} {
+            error "hold: the common-mode error grows by [format %.3f $ratio] a cycle"
+        }
+    } else {
+        set xs {}
     }
-    lassign [fit::polynomial $xs $ys 1] intercept rate
-    set ratio [expr {exp($rate)}]
-    if {$ratio >= 1.0} {
-        error "hold: the common-mode error grows by [format %.3f $ratio] a cycle"
-    }
+
     # Take the offset from the last four reads and the first read, less what
     # is left of the decay in them, so that the first read is matched exactly
     # where the early steps are not yet geometric.

@@ -124,9 +124,27 @@ test hold-common-mode-negative {a negative error falling by 0.3 a cycle} -body {
     list [near [dict get $result ratio] 0.3 1e-3] [near [dict get $result first] -0.5 5e-3]
 } -result {1 1}
 
-test hold-common-mode-settled {a common mode already steady cannot be fitted} -body {
-    hold::common_mode [lrepeat 10 -0.01]
-} -returnCodes error -result {hold: the common mode settles within 0 reads, too few to fit}
+test hold-common-mode-settled {a common mode already steady has no decay and its own offset} -body {
+    set result [hold::common_mode [lrepeat 10 -0.01]]
+    list [dict get $result ratio] [near [dict get $result offset] -0.01 1e-12] [near [dict get $result first] 0.0 1e-12] [dict get $result points]
+} -result {0.0 1 1 0}
+
+test hold-common-mode-late-start {a decay that starts after a step the other way is fitted from its start} -body {
+    set errors {-0.002 0.003 0.003}
+    for {set k 1} {$k < 14} {incr k} {
+        lappend errors [expr {0.003 * pow(0.5, $k)}]
+    }
+    set result [hold::common_mode $errors]
+    list [near [dict get $result ratio] 0.5 1e-3] [near [dict get $result offset] 0.0 1e-5] [near [dict get $result first] -0.002 1e-5]
+} -result {1 1 1}
+
+test hold-common-mode-growing {a common-mode error that grows fails} -body {
+    set errors {}
+    for {set k 0} {$k < 10} {incr k} {
+        lappend errors [expr {0.001 * pow(1.5, $k)}]
+    }
+    hold::common_mode $errors
+} -returnCodes error -match glob -result {hold: the common-mode error grows by 1.500 a cycle}
 
 test hold-common-mode-short {a record of seven reads fails} -body {
     hold::common_mode {0.2 0.1 0.05 0.02 0.01 0.005 0.002}
