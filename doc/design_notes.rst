@@ -662,3 +662,16 @@ line with two units and the sink line with four, as the bias block does, and
 ``signoff sim signoff/dousamp.toml ota_dc --corner tt,ss_hot,ff_hot
 --samples 0`` gives 70.27, 66.35 and 66.90 dB, and 65.12 dB at ``ff_hot``
 with 1.62 V.
+
+Model: common mode settled at release
+-------------------------------------
+Once precharge held the outputs, the ``model`` bench failed on the 2.5 MS/s
+hold-step run with "the common mode settles within 1 reads, too few to
+fit". Its common mode first stepped up by 2.8 mV, stood still for a read and
+only then decayed, while the fit took the sign of its first step and stopped
+at the first step under 0.2 mV. The fit now starts at the first read after
+which three or more steps keep one sign above 0.2 mV, and a common mode that
+never steps that far is taken as settled, with a ratio of zero. The model
+still matches the first read exactly, so only the shape of the first few
+cycles after release is approximate, and every record starts long after
+them.
