@@ -140,7 +140,7 @@ is on the input switches' hold-release PMOS (``MIinp``), whose hold node is
 kicked below ``vss`` at -40 °C, and the largest forward bias is on the OTA's
 NMOS sink drain (``MSINKN``) at power-down. Both cases are kept as own rows,
 ``stress_pair_cold`` and ``stress_junction_cold`` (``ff_hot`` at -40 °C, which
-is this crossing). In the last CI run (``make check``) on the changed circuit
-the junction case is met at 0.254 V, and the pair case is still missed at
-2.1099 V and stands in ``signoff/pending`` (design notes, over-voltage at
--40 °C).
+is this crossing). Both are now met in the whole run, after the hold kick,
+the phase-rail coupling and the kicks in the clock generator and the OTA
+were mended (design notes, over-voltage at -40 °C: hold kick, phase coupling
+and ``run_request``).

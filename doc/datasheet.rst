@@ -111,30 +111,38 @@ enable  precharge  Mode
 ======  =========  ==========================================================
 
 You control the modes through the sequencer. While ``sleep`` is high, at reset
-too, it holds power-down and clears its counters. In power-down it gates its
-own clock, so it draws only leakage. Once ``sleep`` falls it raises ``enable``
-and ``precharge`` together at the next rising edge, lowers ``precharge`` after
-a count that depends on ``range``, and raises ``ready`` one cycle later. A
-change of ``range`` while running starts the precharge over. Every output
-changes just after a rising ``clk`` edge, as the clock generator expects.
+too, it holds power-down with ``precharge`` high and clears its counters. In
+power-down it gates its own clock, so it draws only leakage. ``enable`` rises
+as soon as ``sleep`` falls, without waiting for an edge. The sequencer then
+lowers ``precharge`` after a count that depends on ``range``, and raises
+``ready`` one cycle later. A change of ``range`` while running starts the
+precharge over. ``precharge`` and ``ready`` change just after a rising
+``clk`` edge, as the clock generator expects, and the clock generator lets a
+fall of ``enable`` or of run act only while ``clk`` is low, so a started
+track phase always finishes.
 
 ==========  ==========  ==================  ================  ===========
 Range       Clock       ``enable`` rises    ``precharge``     ``ready``
                                             falls             rises
 ==========  ==========  ==================  ================  ===========
-0           10 MHz      1 cycle             5 cycles          6 cycles
-1           2.5 MHz     1 cycle             4 cycles          5 cycles
+0           10 MHz      with ``sleep``      4th edge          5th edge
+1           2.5 MHz     with ``sleep``      3rd edge          4th edge
 ==========  ==========  ==================  ================  ===========
 
-The counts are rising ``clk`` edges after the fall of ``sleep``, the first of
-which raises ``enable``. In the co-simulated ``wake`` run at 10 MS/s
-(``signoff run signoff/dousamp.toml``, every corner) ``sleep`` falls at
-112.1 ns, just after an edge, ``enable`` rises at 211.2 ns (211.3 ns at the
-slow corners), ``precharge`` falls at 611.1 ns and ``ready`` rises at
-711.1 ns.
-The counts are one cycle above the shortest precharge whose first sample
-settled within 1 mV at ``ss_cold``, ``ss_hot`` and ``ff_hot`` in the wake-count
-runs (``make wake-counts``, recorded in the design notes).
+The edges are rising ``clk`` edges after the fall of ``sleep``. In the
+co-simulated ``wake`` run at 10 MS/s (``signoff sim signoff/dousamp.toml wake
+--corner tt``) ``sleep`` falls at 112.1 ns, just after an edge, ``enable``
+rises with it, ``precharge`` falls at 511.1 ns and ``ready`` rises at
+611.1 ns. The counts are one cycle above the shortest precharge whose first
+sample settled within 1 mV at ``ss_cold``, ``ss_hot`` and ``ff_hot`` in the
+wake-count runs (``make wake-counts``, recorded in the design notes).
+
+In precharge the OTA's outputs are tied to ``vcm`` in both clock phases and
+its CMFB control node to a replica of its balanced level, while the bias
+comes up. ``wake`` prints how far either output strays from ``vcm`` once
+both are up (``precharge_excursion_mv``) and how far the output common mode
+at the first sample after ``ready`` lies from its steady value
+(``ready_cm_error_mv``). The results below give both.
 
 .. image:: wake.png
    :alt: Wake-up with enable, precharge and ready

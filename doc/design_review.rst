@@ -257,3 +257,96 @@ extracted from its layout.
        ``pd`` at ``ff_hot``.
      - Row ``pd_current``. ``make flow`` writes the routed netlist before
        ``signoff`` runs.
+
+Review of the specification as built
+------------------------------------
+
+The built circuit was read again as at a design review, with its wake-up and
+``sfdr`` waveforms at every corner, and the plan for settled records was then
+read against it. F1 to F3 are the findings on the circuit, G1 to G4 those on
+that plan. "The whole run" is ``signoff run signoff/dousamp.toml`` on the tree
+that carries this file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Precharge did not hold the outputs. In ``wake`` at ``tt`` both outputs
+       rose to 1.75 V while the bias came up, and at ``ready`` the output
+       common mode was 0.98 V against 0.890 V final. ``wake`` read 597.1 ns
+       at every corner, which is the sequencer's count and not the circuit.
+     - risks
+     - Precharge holds both outputs at ``vcm`` in both phases and the CMFB
+       control node at a replica of its balanced level, the cascode lines
+       are parked near their levels in power-down, and the sink line comes
+       up ahead of the top sources. ``enable`` rises as ``sleep`` falls.
+     - Own rows ``wake_precharge`` and ``wake_ready_cm`` (bench ``wake``) at
+       every corner, and ``wake``. Both own rows still miss at some corners
+       and stand in ``signoff/pending`` with their attempts. ``wake`` now
+       reads 497.1 ns.
+   * - F2
+     - The ``sfdr`` record started while the common mode settled, so the
+       harmonics moved with the input's phase (98.9 dB at 0°, 95.3 dB at
+       37°) and ``model_sfdr`` missed by 4.85 dB.
+     - blocks
+     - Every judged record starts at the 24th read after the release, where
+       the common mode stays within 0.1 mV of its steady part at every
+       corner, and so do the model's records and hold-step levels. The own
+       row ``sfdr_settled`` holds the record's drift within 0.1 mV.
+       ``make accuracy`` adds the record with the input 37° later.
+     - ``sfdr_settled`` at every corner, ``model_sfdr`` at ``tt`` in the
+       whole run, and ``make accuracy`` (transient accuracy notes).
+   * - F3
+     - The output common mode moves with mismatch, since the CMFB steers only
+       6 of the 23 sink units a side, and no figure gave its range.
+     - remark
+     - The datasheet gives the range over the mismatch samples. It lies well
+       inside the output swing that the OTA's rows are judged over, so the
+       CMFB's share of the sinks is left as it is.
+     - ``cm_error_mv`` of the eight ``sfdr_mismatch`` samples in the whole
+       run.
+   * - G1
+     - A combinational path from ``sleep`` to ``enable`` under the 20 ns input
+       and 90 ns output delays of a 100 ns clock has about -10 ns of setup
+       slack, and an OR with the registered ``enable`` can glitch.
+     - blocks
+     - ``enable`` = ``rst_n`` · not(``sleep`` · ``asleep``), one gate, with
+       maximum delays from ``sleep`` and from the clock in the constraints.
+       The testbench expects the rise as ``sleep`` falls.
+     - ``logic_setup``, ``logic_hold`` and ``logic_bench`` in the whole run,
+       and the Icarus reset test (``logic_reset``).
+   * - G2
+     - With ``precharge`` low in sleep, an ``enable`` that rises before the
+       next edge opens run for a cycle with the bias at ``vss``.
+     - blocks
+     - ``precharge`` is high in reset and in sleep. Every device on
+       ``precharge`` acts only together with ``enable``, and ``pd`` runs at
+       that level.
+     - ``pd_current``, ``stress`` and ``wake`` in the whole run.
+   * - G3
+     - A clock-input gate alone leaves ``phi1_n``, ``phi2_n`` and ``phi1e``
+       taking ``run`` directly, so the fall of ``enable`` and every range
+       change still cut a started track phase.
+     - blocks
+     - The fall of ``run`` and of ``enable`` acts only while ``clk`` is low,
+       their rise at once. ``stress`` adds ``precharge`` rising from run just
+       after an edge. The kicks that were left at -40 °C are mended in the
+       sampler, the clock generator and the OTA (design notes, over-voltage
+       at -40 °C).
+     - ``stress_pair`` and ``stress_pair_cold``, and both junction rows, in
+       the whole run.
+   * - G4
+     - The ties cannot hold the outputs while the sink line lags the
+       top-source line: about 240 µA through the 5 kΩ ties is 0.6 V a side at
+       ``ss_cold``.
+     - risks
+     - The sink line is fed with 40 µA into four diodes and the top-source
+       line with 20 µA into two, so the sinks lead. ``wake`` prints the
+       excursion of the outputs from ``vcm`` and of the ``vcm`` pin.
+     - ``wake_precharge`` at every corner in the whole run.
