@@ -1,13 +1,14 @@
 // Dousamp wake-up sequencer
 
 module sequencer #(
-    // Counts in clk cycles, one above the shortest precharge whose first
-    // sample settles at the worst corner of the wake-count runs. A wake's
-    // precharge counts from the fall of sleep and takes at least two cycles.
+    // Counts in clk cycles. Precharge is one above the shortest whose first
+    // sample settles at the worst corner of the wake-count runs, and counts
+    // from the fall of sleep. Ready waits until the output common mode is
+    // within 1 mV of its steady value at every corner of the same runs.
     parameter int PRECHARGE_HIGH = 4,
-    parameter int SETTLE_HIGH = 1,
+    parameter int SETTLE_HIGH = 4,
     parameter int PRECHARGE_LOW = 3,
-    parameter int SETTLE_LOW = 1
+    parameter int SETTLE_LOW = 3
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -8,9 +8,9 @@ module sequencer_tb;
     // takes a range change
     localparam int ENABLE_RISE = 0;
     localparam int PRECHARGE_FALL_HIGH = 4;
-    localparam int READY_RISE_HIGH = 5;
+    localparam int READY_RISE_HIGH = 8;
     localparam int PRECHARGE_FALL_LOW = 3;
-    localparam int READY_RISE_LOW = 4;
+    localparam int READY_RISE_LOW = 6;
 
     localparam real PERIOD_HIGH_NS = 100.0;
     localparam real PERIOD_LOW_NS = 400.0;
