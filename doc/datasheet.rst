@@ -115,7 +115,8 @@ too, it holds power-down with ``precharge`` high and clears its counters. In
 power-down it gates its own clock, so it draws only leakage. ``enable`` rises
 as soon as ``sleep`` falls, without waiting for an edge. The sequencer then
 lowers ``precharge`` after a count that depends on ``range``, and raises
-``ready`` one cycle later. A change of ``range`` while running starts the
+``ready`` once the output common mode has settled, five cycles later at
+10 MS/s and three at 2.5 MS/s. A change of ``range`` while running starts the
 precharge over. ``precharge`` and ``ready`` change just after a rising
 ``clk`` edge, as the clock generator expects, and the clock generator lets a
 fall of ``enable`` or of run act only while ``clk`` is low, so a started
@@ -125,17 +126,23 @@ track phase always finishes.
 Range       Clock       ``enable`` rises    ``precharge``     ``ready``
                                             falls             rises
 ==========  ==========  ==================  ================  ===========
-0           10 MHz      with ``sleep``      4th edge          5th edge
-1           2.5 MHz     with ``sleep``      3rd edge          4th edge
+0           10 MHz      with ``sleep``      3rd edge          8th edge
+1           2.5 MHz     with ``sleep``      3rd edge          6th edge
 ==========  ==========  ==================  ================  ===========
 
 The edges are rising ``clk`` edges after the fall of ``sleep``. In the
 co-simulated ``wake`` run at 10 MS/s (``signoff sim signoff/dousamp.toml wake
 --corner tt``) ``sleep`` falls at 112.1 ns, just after an edge, ``enable``
-rises with it, ``precharge`` falls at 511.1 ns and ``ready`` rises at
-611.1 ns. The counts are one cycle above the shortest precharge whose first
-sample settled within 1 mV at ``ss_cold``, ``ss_hot`` and ``ff_hot`` in the
-wake-count runs (``make wake-counts``, recorded in the design notes).
+rises with it, ``precharge`` falls at 411.1 ns and ``ready`` rises at
+911.1 ns. The differential output is settled within 1 mV from the first
+sample after precharge (``wake``, 397.1 ns after the fall of ``sleep``), and
+the common mode within 1 mV from the first sample after ``ready``. The
+precharge count at 10 MS/s is one cycle above the shortest precharge whose
+first sample settled within 1 mV at ``ss_cold``, ``ss_hot`` and ``ff_hot`` in
+the wake-count runs (``make wake-counts``, recorded in the design notes). The
+count to ``ready`` is the fewest cycles after which the common mode lies
+within 1 mV of its steady value at those corners, and one cycle more at
+10 MS/s, where four cycles left 0.74 mV at ``ss_hot``.
 
 In precharge the OTA's outputs are tied to ``vcm`` in both clock phases and
 its CMFB control node to a replica of its balanced level, while the bias

@@ -435,34 +435,44 @@ counts now come from ``make wake-counts``, which runs ``wake_counts`` (10 MS/s)
 and ``wake_counts_low`` (2.5 MS/s) with one to four cycles of precharge at
 ``ss_cold``, ``ss_hot`` and ``ff_hot`` on the extracted core. Each run releases
 power-down just after a rising edge and prints the time from the release to
-the first sample that stays within 1 mV of its steady value.
+the first sample that stays within 1 mV of its steady value, and the output
+common mode at the first sample after precharge against its steady value.
+The table gives both, from the runs on the tree with four switched CMFB units
+(wake-up, common mode settled at ready, below).
 
-=========  ======  ===========  ==========  ==========
-Range      Cycles  ``ss_cold``  ``ss_hot``  ``ff_hot``
-=========  ======  ===========  ==========  ==========
-10 MS/s    1       397.1 ns     397.1 ns    397.1 ns
-10 MS/s    2       397.1 ns     397.1 ns    397.1 ns
-10 MS/s    3       397.1 ns     397.1 ns    397.1 ns
-10 MS/s    4       497.1 ns     497.1 ns    497.1 ns
-2.5 MS/s   1       1197.1 ns    1197.1 ns   1197.1 ns
-2.5 MS/s   2       1197.1 ns    1197.1 ns   1197.1 ns
-2.5 MS/s   3       1597.1 ns    1597.1 ns   1597.1 ns
-2.5 MS/s   4       1997.1 ns    1997.1 ns   1997.1 ns
-=========  ======  ===========  ==========  ==========
+=========  ======  ===================  ===================  ===================
+Range      Cycles  ``ss_cold``          ``ss_hot``           ``ff_hot``
+=========  ======  ===================  ===================  ===================
+10 MS/s    1       outputs not up       outputs not up       outputs not up
+10 MS/s    2       297.1 ns, 26.18 mV   297.1 ns, 6.35 mV    297.1 ns, 4.28 mV
+10 MS/s    3       397.1 ns, 11.24 mV   397.1 ns, 2.43 mV    397.1 ns, 8.63 mV
+10 MS/s    4       497.1 ns, 1.71 mV    497.1 ns, 1.82 mV    497.1 ns, 8.78 mV
+2.5 MS/s   1       797.1 ns, 32.05 mV   797.1 ns, 47.67 mV   797.1 ns, 144.12 mV
+2.5 MS/s   2       1197.1 ns, 0.61 mV   1197.1 ns, 6.91 mV   1197.1 ns, 2.67 mV
+2.5 MS/s   3       1597.1 ns, 0.65 mV   1597.1 ns, 6.96 mV   1597.1 ns, 2.69 mV
+2.5 MS/s   4       1997.1 ns, 0.65 mV   1997.1 ns, 6.95 mV   1997.1 ns, 2.69 mV
+=========  ======  ===================  ===================  ===================
 
-On the full bias the first settled sample comes four cycles after the release
-with any precharge up to three cycles, so one or two cycles of precharge leave
-the first samples after it outside the band. Three cycles is
-the shortest count whose first sample after precharge is within 1 mV at every
-corner, and two cycles on the low range. The sequencer holds precharge for one
-cycle more, four and three, and raises ``ready`` one cycle after precharge
-falls, once the first settled sample has been held. The co-simulated ``wake``
-is one cycle longer than the bench's, because ``enable`` is registered on the
-first edge after ``sleep`` falls.
+With one cycle on the full bias the outputs never come within 100 mV of
+``vcm`` before precharge ends, and the run stops there. From two cycles on,
+the first sample after precharge is settled on both ranges. The sequencer
+holds precharge for three cycles at 10 MS/s, one above the shortest, which
+puts ``wake`` at 397.1 ns and meets the ``wake_400`` stretch figure. At
+2.5 MS/s it keeps the three cycles chosen on the earlier tree, though one
+would settle the differential output there.
 
-The runs were made again after the hold capacitor and release PMOS of the
-switches were enlarged (over-voltage at -40 °C, above), and gave the same
-table.
+The common mode at the end of precharge is off by up to 11 mV at 10 MS/s and
+7 mV at 2.5 MS/s. A longer precharge does not bring it in, since the replica
+level differs from the one that the loop settles to in run. It falls by about
+half each cycle of run, so the sequencer raises ``ready`` five cycles after
+precharge falls at 10 MS/s and three at 2.5 MS/s, at the 8th and 6th edge
+after the fall of ``sleep``. At 2.5 MS/s three cycles leave at most 0.53 mV
+(``ss_hot``) and two leave 1.33 mV. At 10 MS/s the co-simulated ``wake``
+gives 0.74 mV at ``ss_hot`` after four cycles and 0.38 mV after five.
+``enable`` rises with the fall of ``sleep``, so the co-simulated ``wake``
+gives the bench's time. Earlier trees gave 397.1 ns
+for up to three cycles at 10 MS/s, because the first samples after a short
+precharge were still moving.
 
 Sequencer: routing and power-down current
 -----------------------------------------
@@ -529,14 +539,14 @@ runs of the model put their first level in the 24th track phase on the high
 range and the 16th on the low range. The row ``sfdr_settled`` holds the
 drift of the common mode over the record within 0.1 mV at every corner.
 
-==========  ===================  ===================
-Corner      SFDR, first read 8   SFDR, first read 24
-==========  ===================  ===================
-``tt``      98.10 dB             93.33 dB
-``ss_cold`` 86.23 dB             85.75 dB
-``ss_hot``  84.09 dB             79.61 dB
-``ff_hot``  89.41 dB             88.88 dB
-==========  ===================  ===================
+===========  ===================  ===================
+Corner       SFDR, first read 8   SFDR, first read 24
+===========  ===================  ===================
+``tt``       98.10 dB             93.33 dB
+``ss_cold``  86.23 dB             85.75 dB
+``ss_hot``   84.09 dB             79.61 dB
+``ff_hot``   89.41 dB             88.88 dB
+===========  ===================  ===================
 
 The figures at the 8th read come from the 12.52 µs runs, read with
 ``measure/held.tcl``. Those at the 24th come from the same runs at ``ss_hot``
@@ -649,6 +659,60 @@ level.
 0.336 µA recorded for the sequencer above. The tree before this change was
 not rerun, so how much of the rise comes from the parking followers and diode
 switches is not known.
+
+Wake-up: common mode settled at ready
+-------------------------------------
+After the replica change above, the common mode at the first sample after
+``ready`` was still -5.6, -4.3, +1.9 and -3.3 mV from its steady value at
+``tt``, ``ss_cold``, ``ss_hot`` and ``ff_hot``, and the precharge excursion
+was 120 mV at ``tt`` and 123 mV at ``ss_cold``. The sampling capacitors'
+top plates sit at ``vcmi`` through precharge, so the first track phase after
+release kicks ``vcmi`` from 0.34 V to about 0.6 V. The ``vcmi`` line took
+5 µA into 70 kΩ with 0.8 pF of decoupling, so it recovered over several
+cycles, and the OTA's input common mode and then its output common mode
+followed it.
+
+``vcmi`` now takes 20 µA, from eight mirror units, into 17.5 kΩ, and the CMFB
+has four switched units a side in place of two, with their switches twice as
+wide to keep the time constant. The common mode then falls by about half
+each cycle after release, which is not enough for 1 mV at the first sample
+after precharge, so ``ready`` now waits some cycles more (sequencer counts,
+above). The differential output settles well before that.
+
+The eight mirror units couple the rise of their gate line at power-down into
+their common drain, which floated and was kicked 85 mV above ``vdd`` at -40 °C.
+``stress`` then gave 2.106 V across the ``vcmi`` cascode. A pull-down on the
+drain moved the case to wake-up, where the falling gate line kicked it below
+``vss`` (2.114 V on a mirror unit). A PMOS switch now holds the drain at
+``vdd`` in power-down, and ``stress`` at ``ff_hot`` gives 2.0637 V, and
+2.0694 V at -40 °C.
+
+The switched units load each output at the start of hold, which costs SFDR
+at ``ss_cold``, where the OTA is slowest. One wake run at each corner
+(``signoff sim signoff/dousamp.toml wake --corner C``) and one ``sfdr`` run at
+``ss_cold`` (``signoff sim signoff/dousamp.toml sfdr --corner ss_cold
+--samples 0``), with four cycles of precharge and ``ready`` four cycles after
+it:
+
+==================================  ==========  ==============================  ==============================
+Switched units a side, width        ``sfdr``    Precharge excursion, mV         Common mode at ready, mV
+                                    ss_cold     tt / ss_cold / ss_hot / ff_hot  tt / ss_cold / ss_hot / ff_hot
+==================================  ==========  ==============================  ==============================
+2, 0.42 µm (as before)              88.57 dB    123.7 / 110.6 / 95.8 / 111.6    0.64 / 1.18 / 2.23 / 0.78
+3, 0.63 µm                          82.87 dB    105.6 / 99.5 / 94.0 / 99.7      0.47 / 0.73 / 1.16 / 0.50
+4, 0.42 µm                          72.18 dB    not rerun                       not rerun
+4, 0.84 µm (kept)                   76.58 dB    93.9 / 99.3 / 93.6 / 90.6       0.36 / 0.53 / 0.71 / 0.35
+==================================  ==========  ==============================  ==============================
+
+Four units are the fewest that meet both wake-up rows at every corner. They
+leave 14.6 dB of SFDR margin at ``ss_cold``, against 26.8 dB before the
+change (88.85 dB), and raise ``settle_high`` at ``ss_hot``
+from 0.46 mV to 0.61 mV. The excursion at ``ss_cold`` is within 0.7 mV of its
+limit, and at that corner it follows the ``vcm`` pin, which the ties' current
+pulls up by some 40 mV through the bench's 1 kΩ source. With the final
+counts, three cycles of precharge and ``ready`` five cycles after it, ``wake``
+gives 397.1 ns at every corner and a common mode at ``ready`` within 0.19,
+0.32, 0.38 and 0.17 mV at ``tt``, ``ss_cold``, ``ss_hot`` and ``ff_hot``.
 
 OTA benches: bias lines fed with one unit
 -----------------------------------------

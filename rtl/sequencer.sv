@@ -1,12 +1,13 @@
 // Dousamp wake-up sequencer
 
 module sequencer #(
-    // Counts in clk cycles. Precharge is one above the shortest whose first
-    // sample settles at the worst corner of the wake-count runs, and counts
-    // from the fall of sleep. Ready waits until the output common mode is
-    // within 1 mV of its steady value at every corner of the same runs.
-    parameter int PRECHARGE_HIGH = 4,
-    parameter int SETTLE_HIGH = 4,
+    // Counts in clk cycles, from the wake-count runs. Precharge counts from
+    // the fall of sleep. At 10 MS/s it is one above the shortest whose first
+    // sample settles at every corner, and at 2.5 MS/s it keeps three cycles,
+    // though one would do. Ready waits until the output common mode is within
+    // 1 mV of its steady value at every corner.
+    parameter int PRECHARGE_HIGH = 3,
+    parameter int SETTLE_HIGH = 5,
     parameter int PRECHARGE_LOW = 3,
     parameter int SETTLE_LOW = 3
 ) (

@@ -7,7 +7,7 @@ module sequencer_tb;
     // Counts of rising clk edges from the fall of sleep, or from the edge that
     // takes a range change
     localparam int ENABLE_RISE = 0;
-    localparam int PRECHARGE_FALL_HIGH = 4;
+    localparam int PRECHARGE_FALL_HIGH = 3;
     localparam int READY_RISE_HIGH = 8;
     localparam int PRECHARGE_FALL_LOW = 3;
     localparam int READY_RISE_LOW = 6;
