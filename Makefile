@@ -31,20 +31,24 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
 
-layout: build/layout/sampler.gds
+DRAWN := sampler bias
+
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # Magic goes on after a script error, so look for one in its log too.
-build/layout/sampler.gds: layout/sampler.tcl
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	@echo "layout sampler"
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl \
-	  < /dev/null > build/layout/sampler.log 2>&1 || { cat build/layout/sampler.log; exit 1; }
-	@! grep -n "^Error" build/layout/sampler.log || { rm -f $@; exit 1; }
+	@echo "layout $*"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+	  < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@! grep -n "^Error" build/layout/$*.log || { rm -f $@; exit 1; }
 	@test -s $@
 
-layout-png: build/layout/sampler.gds
-	$(PYTHON_EXE) layout/picture.py build/layout/sampler.gds doc/sampler_layout.png
+layout-png: $(DRAWN:%=build/layout/%.gds)
+	@for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # Route the sequencer through the stock flow, for the pd bench's transistor netlist.
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice
@@ -78,6 +82,7 @@ sim: netlists layout
 check: schematics netlists layout rtl test flow
 	signoff run $(CONFIG)
 	signoff run signoff/sampler.toml
+	signoff run signoff/bias.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

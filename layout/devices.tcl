@@ -70,3 +70,53 @@ proc generate {device args} {
     }
     return [magic::gencell_makecell sky130::$device {*}$args]
 }
+
+# Paint a via from one metal to the next, centred on a point. The lower
+# pad of a via1 is wide and its upper pad tall, to fit a strip of the
+# kit's transistors below and a riser above.
+proc via {lower x y} {
+    switch $lower {
+        m1 {
+            lassign {via1 m2 0.26 0.32 0.26 0.26 0.32} cut upper size lower_x lower_y upper_x upper_y
+        }
+        m2 {
+            lassign {via2 m3 0.28 0.28 0.37 0.5 0.5} cut upper size lower_x lower_y upper_x upper_y
+        }
+        m3 {
+            lassign {via3 m4 0.32 0.5 0.5 0.5 0.5} cut upper size lower_x lower_y upper_x upper_y
+        }
+    }
+    foreach layer [list $lower $upper $cut] width [list $lower_x $upper_x $size] \
+        height [list $lower_y $upper_y $size] {
+        rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+            [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    }
+}
+
+# Place a MOS device of the kit by its centre and return its terminals
+# The generator puts metal on the west side of the guard ring only, where
+# the body is joined. Strips are counted from the west, and the gate is
+# joined on the south pads, so the gate point lies below the diffusion.
+proc transistor {name model w l nf x y} {
+    place [generate sky130_fd_pr__$model w $w l $l nf $nf viagl 100] $name $x $y
+    set pitch [expr {$l + 0.29}]
+    set pfet [string match pfet* $model]
+    set ring_x [expr {$nf * $pitch / 2.0 + 0.655}]
+    set ring_y [expr {$w / 2.0 + ($pfet ? 0.915 : 0.87)}]
+    set gate_y [expr {$y - $w / 2.0 - ($pfet ? 0.32 : 0.275)}]
+
+    # Find the strips and the gate pads
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$x + ($k - $nf / 2.0) * $pitch}]
+    }
+    set pad_west [expr {$x + (0.5 - $nf / 2.0) * $pitch - $l / 2.0 + 0.02}]
+    set pad_east [expr {$x + ($nf / 2.0 - 0.5) * $pitch + $l / 2.0 - 0.02}]
+
+    # Join the gate pads of every finger
+    rect m1 $pad_west [expr {$gate_y - 0.115}] $pad_east [expr {$gate_y + 0.115}]
+
+    dict create x $x y $y strips $strips gate [list $x $gate_y] \
+        body [list [expr {$x - $ring_x + 0.085}] [expr {$y + $ring_y - 0.27}]] \
+        ring_x $ring_x ring_y $ring_y
+}

@@ -1,4 +1,4 @@
-# Sampler layout picture
+# Layout picture
 import os
 import struct
 import sys
