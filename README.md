@@ -112,6 +112,19 @@ layout fault `unit_to_other_side` fails LVS there.
 
 ![Sampler layout](doc/sampler_layout.png)
 
+The bias leaf is drawn too, by `layout/bias.tcl`, and is judged on its own by
+`signoff run signoff/bias.toml`, which ends in `SIGNOFF PASS`. Its mirror units
+are interdigitated in rows with a dummy at each end, the `vcmi` resistor is a
+four-segment poly snake between its two MIM capacitors, and every net is
+labelled on its m2 spine. KLayout and Magic find no DRC error, LVS matches 94
+devices and 10 ports, and the cell is 140.9 by 127.7 µm. The own row
+`sink_line` (the `ibias_n1` current from `biasrun` on full bias, 36 to 44 µA)
+reads from 36.2 µA at `ss_cold` to 40.6 µA at `ff_hot` on the extracted leaf.
+`signoff/dousamp.toml` has no layout key for the bias yet, so the whole-circuit
+rows still simulate its schematic.
+
+![Bias layout](doc/bias_layout.png)
+
 ## Using it
 
 You need the tools of the machine's kit image: ngspice 45, xschem, Magic,
@@ -138,15 +151,15 @@ figures of the table above. That is longer than the 30 minutes aimed at. The
 `bootstrap_to_vss_model` fault, and the whole-circuit transients took 6 to 10
 minutes each with all cores busy.
 
-`make check` draws and netlists the leaves, draws the sampler layout, compiles
+`make check` draws and netlists the leaves, draws the layouts, compiles
 the sequencer, runs the Tcl tests, routes the sequencer (`make flow`), runs
 `signoff run` on `signoff/dousamp.toml` over every
-corner and on `signoff/sampler.toml`, and prints the open items. Other targets:
+corner and on `signoff/sampler.toml` and `signoff/bias.toml`, and prints the open items. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | Draws the sampler in Magic from `layout/sampler.tcl` into `build/layout/sampler.gds` |
-| `make layout-png` | Draws `doc/sampler_layout.png` from that GDS with KLayout (`layout/picture.py`) |
+| `make layout` | Draws the sampler and the bias in Magic from `layout/sampler.tcl` and `layout/bias.tcl` into `build/layout/` |
+| `make layout-png` | Draws `doc/sampler_layout.png` and `doc/bias_layout.png` from those GDS files with KLayout (`layout/picture.py`) |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `benches/crossings.toml`; the results are in `doc/crossings.rst` |
 | `make flow` | Routes the sequencer through the stock OpenROAD flow into `build/flow/run` and writes its transistor netlist, `build/flow/sequencer.spice`, for the `pd` bench |
 | `make accuracy` | Reruns the `sfdr` bench at `reltol` 1e-5 with a 10 ps step and compares it with the normal run |
@@ -169,7 +182,7 @@ under `doc/`). It is listed in `signoff/pending`.
 | `rtl/` | The wake-up sequencer in SystemVerilog |
 | `flow/` | The sequencer's OpenROAD configuration, constraints, figures script and SPICE writer |
 | `xschem/` | Leaf schematics (`bias`, `clockgen`, `sampler`, `ota`), drawn from the device lists in `xschem/draft/` by `xschem/draft/sch.tcl` |
-| `layout/` | The sampler core's Magic script and the script that draws its picture |
+| `layout/` | The Magic scripts of the sampler core and the bias, the device procedures that they share (`devices.tcl`) and the script that draws their pictures |
 | `spice/dousamp.spice` | Top level, written by hand, with the estimated wire loads of the routes between the leaves |
 | `benches/` | ngspice decks, one for each bench, and the crossing corners |
 | `model/` | The real-number SystemVerilog model, its record testbench and the `model` bench's script |
