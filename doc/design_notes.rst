@@ -739,3 +739,56 @@ never steps that far is taken as settled, with a ratio of zero. The model
 still matches the first read exactly, so only the shape of the first few
 cycles after release is approximate, and every record starts long after
 them.
+
+Bias layout: MIM plates too close to other metal 3
+--------------------------------------------------
+The first bias layout failed DRC on every capacitor. Magic reported 110 places
+under 1.34 µm from a MIM plate to unrelated metal 3 (``capm.11``), and KLayout
+one place under 1.2 µm from a bottom plate to metal 3 (``capm.2b_a``). The
+capacitors stood 0.85 µm above the top m3 track of their channel and 1.2 µm
+from each other. ``layout/bias.tcl`` now leaves 1.6 µm between the channel and
+the capacitors and 1.5 µm between neighbouring capacitors, and both decks find
+no error.
+
+Bias layout: ``vcmi`` 16% high from a segmented resistor
+--------------------------------------------------------
+The ``vcmi`` resistor was first drawn as four separate kit resistors of
+4.375 µm in series, joined in m2 at alternate ends. LVS matched, since series
+resistors are merged, but ``biasrun`` on the extracted leaf gave ``vcmi`` of
+0.409 V at ``tt`` against 0.353 V on the schematic, and 0.456 V at ``ss_hot``,
+above the 0.42 V end of the 0.35 V ± 20% range. The kit's ``res_high_po_0p35``
+model adds an end resistance of about 590 Ω to every device, so four devices
+carry three more than the schematic's one. Segments shortened to 3.65 µm gave
+the schematic's ``vcmi`` within 0.5%, but LVS then failed, because it compares
+the resistor's length (14.6 µm against 17.5 µm).
+
+The resistor is now one device from the kit's generator, four segments in a
+poly snake (``nx 4``, ``snake 1``), with one pair of contact heads as in the
+schematic. The generator's ``l`` is 5.32 µm a segment, which Magic extracts as
+a 17.51 µm body because the heads and bends are not counted. LVS matches, and
+``vcmi`` on the extracted leaf is within 0.1% of the schematic at every corner
+(0.354, 0.358, 0.396 and 0.336 V at ``tt``, ``ss_cold``, ``ss_hot`` and
+``ff_hot``). The generator draws no metal on the heads of a snake, so the
+script adds the contacts and m1 itself. If you change the segments, rerun
+``biasrun`` as well as LVS.
+
+Bias layout: dummies
+--------------------
+Each interdigitated mirror row has a dummy unit at each end, with its gate,
+drain, source and body all on the row's rail (``vss`` for the NMOS units, ``vdd``
+for the PMOS units). The kit's netgen setup merges parallel devices (widths
+added, lengths critical) but has no rule for dummies. They are dropped as
+shorted devices before the comparison, which then matches 94 devices and 10
+ports.
+
+Bias layout: narrower tracks rejected
+-------------------------------------
+The extracted leaf settles more slowly than its schematic in ``biasrun``
+(``settle_ns`` 157 against 113 ns at ``tt``, 188 against 143 ns at
+``ss_hot``). Removing the extracted wiring capacitance from the ``tt`` deck
+gives 112.6 ns, and no single line accounts for more than about 11 ns of the
+difference (``vp`` and ``vnc`` the most). Metal 3 tracks narrowed from 0.5 to
+0.3 µm gained only 3 ns and left notches under 0.3 µm beside the 0.5 µm via
+pads (``met3.2``), so the tracks stay 0.5 µm wide. At ``ss_cold`` the
+schematic and the extracted leaf settle in 491 and 485 ns, above the 250 ns
+that the plan gives the bias.
