@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
 
-DRAWN := sampler bias
+DRAWN := sampler bias ota
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
