@@ -83,6 +83,7 @@ check: schematics netlists layout rtl test flow
 	signoff run $(CONFIG)
 	signoff run signoff/sampler.toml
 	signoff run signoff/bias.toml
+	signoff run signoff/ota.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

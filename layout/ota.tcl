@@ -100,7 +100,7 @@ foreach index {1 2} {
     set device(DK$index) {nfet_01v8 4 2 1 vss vss vss vss}
 }
 
-# Build the mirrored sequences
+# Name runs of units
 proc series {prefix first last} {
     set names {}
     for {set index $first} {$index <= $last} {incr index} {
@@ -118,7 +118,8 @@ proc alternate {west east count} {
 }
 
 # Rows from south to north, with the gap between guard rings. Every row is
-# mirrored about the cell's vertical axis, p side to the west.
+# centred on the cell's vertical axis. The switch row and the matched rows
+# are mirrored about it, p side to the west.
 set rows [list \
     {0.6 {MFLYCMP MFLYOUTP MFLYREFP MFLYCTLP MTIEP MHOLDP MRESET
           MHOLDN MTIEN MFLYCTLN MFLYREFN MFLYOUTN MFLYCMN}} \
@@ -160,10 +161,11 @@ array set capacitor {
     CDLY  {5 delayed vss}
 }
 
-# Capacitor rows, each unit mirrored by one of the other side
+# Capacitor rows, each unit mirrored by one of the other side about the
+# axis, which is marked by a bar
 set capacitor_rows [list \
-    [series COUT 1 14] \
-    {CPCHS CHOLD CSENSEP1 CSENSEP2 CFLYP1 CFLYP2 CFLYP3 CFLYP4
+    [concat [series COUT 1 7] | [series COUT 8 14]] \
+    {CPCHS CHOLD CSENSEP1 CSENSEP2 CFLYP1 CFLYP2 CFLYP3 CFLYP4 |
      CFLYN4 CFLYN3 CFLYN2 CFLYN1 CSENSEN2 CSENSEN1 CPDN CDLY} \
 ]
 
@@ -188,7 +190,7 @@ proc channel {channel bottom nets} {
     foreach net $nets index [lsearch -all $nets *] {
         set xs [dict get $landings($channel) $net]
         lappend tracks($net) [list [expr {$bottom + ($index + 0.5) * $track_pitch}] \
-            [tcl::mathfunc::max {*}$xs]]
+            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
     return [expr {$bottom + [llength $nets] * $track_pitch}]
 }
@@ -291,6 +293,12 @@ foreach row $rows {
         }
     }
 
+    # Keep the input pair's extent for its gate spines
+    if {"inp" in $gate_nets} {
+        set pair_west $start
+        set pair_east [expr {$x - $gap}]
+    }
+
     # Cover a p-channel row with one n-well
     if {[string match pfet* [lindex $device([lindex $names 0]) 0]]} {
         rect nwell [expr {$start - 0.18}] [expr {$centre - $half - 0.18}] \
@@ -331,9 +339,13 @@ set row_index 0
 foreach names $capacitor_rows {
     incr row_index
     set nets {}
-    set width [expr {-$capacitor_gap}]
+    set width 0.0
     set tallest 0.0
     foreach name $names {
+        if {$name eq "|"} {
+            set west_width $width
+            continue
+        }
         lassign $capacitor($name) side top_net bottom_net
         set width [expr {$width + $side + 1.86 + $capacitor_gap}]
         set tallest [expr {max($tallest, $side)}]
@@ -350,9 +362,9 @@ foreach names $capacitor_rows {
     set bottom [expr {$base + [llength $nets] * $track_pitch + 1.6}]
 
     # Keep each plate 1.34 um from the next capacitor's bottom plate
-    set x [expr {-$width / 2.0}]
+    set x [expr {$capacitor_gap / 2.0 - $west_width}]
     set west [expr {min($west, $x)}]
-    foreach name $names {
+    foreach name [lsearch -all -inline -not -exact $names |] {
         set x [expr {[capacitor plates$row_index $name $x $bottom] + $capacitor_gap}]
     }
     channel plates$row_index $base $nets
@@ -361,26 +373,34 @@ foreach names $capacitor_rows {
 
 # Spines west of the rows, one for each net
 # The folding nodes take the spines next to the rows, so no other net's
-# track crosses them on its way in.
+# track crosses them on its way in. The inputs are the summing nodes in
+# hold, so each takes a short spine beside the input pair instead, inp to
+# the west and inn to the east.
 set ports {vdd vss inp inn outp outn cmsense_p cmsense_n vcm ibias_p1 ibias_p2 ibias_n1 ibias_n2
     enable phi1b phi2b phi1c phi2c precharge phi2p}
 set nets [concat {foldp foldn} [lsort [lsearch -all -inline -not -regexp \
-    [array names tracks] {^fold[pn]$}]]]
+    [array names tracks] {^(fold[pn]|inp|inn)$}]]]
 foreach net $nets index [lsearch -all $nets *] {
-    set spine_x [expr {$west - 1.5 - $index * $track_pitch}]
+    set spine_x($net) [expr {$west - 1.5 - $index * $track_pitch}]
+}
+set spine_x(inp) [expr {$pair_west - 1.0}]
+set spine_x(inn) [expr {$pair_east + 1.0}]
+
+foreach net [concat $nets {inp inn}] {
     set low 1e9
     set high -1e9
     foreach entry $tracks($net) {
-        lassign $entry y east
-        rect m3 [expr {$spine_x - 0.25}] [expr {$y - $track_width / 2}] \
-            [expr {$east + 0.25}] [expr {$y + $track_width / 2}]
-        via m2 $spine_x $y
+        lassign $entry y near far
+        set reach [expr {$net eq "inn" ? $near : $far}]
+        rect m3 [expr {min($spine_x($net), $reach) - 0.25}] [expr {$y - $track_width / 2}] \
+            [expr {max($spine_x($net), $reach) + 0.25}] [expr {$y + $track_width / 2}]
+        via m2 $spine_x($net) $y
         set low [expr {min($low, $y)}]
         set high [expr {max($high, $y)}]
     }
-    rect m2 [expr {$spine_x - 0.2}] [expr {$low - 0.185}] \
-        [expr {$spine_x + 0.2}] [expr {$high + 0.185}]
-    tag $net m2 [expr {$spine_x - 0.2}] $low [expr {$spine_x + 0.2}] [expr {$low + 0.4}] \
+    rect m2 [expr {$spine_x($net) - 0.2}] [expr {$low - 0.185}] \
+        [expr {$spine_x($net) + 0.2}] [expr {$high + 0.185}]
+    tag $net m2 [expr {$spine_x($net) - 0.2}] $low [expr {$spine_x($net) + 0.2}] [expr {$low + 0.4}] \
         [expr {[lsearch $ports $net] + 1}]
 }
 

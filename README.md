@@ -125,6 +125,26 @@ rows still simulate its schematic.
 
 ![Bias layout](doc/bias_layout.png)
 
+The OTA leaf is drawn by `layout/ota.tcl` and is judged on its own by
+`signoff run signoff/ota.toml`, which ends in `SIGNOFF PASS`. The input pair is
+a common-centroid array of two rows, each of four units with a dummy at each
+end, and the sinks and the top sources are interdigitated between dummies. The
+cascodes, the reset, the ties and the CMFB switches are mirrored about the
+cell's vertical axis. The output capacitor is 14 MIM units in one row, with
+`outp` on the top plate of the seven to the west and `outn` on the seven to the
+east, and the CMFB capacitors form mirrored pairs in the row above. The inputs,
+which are the summing nodes in hold, take short spines beside the pair, and the
+phase lines stay in the channel of the switch row. Every other net runs to its
+own labelled m2 spine west of the rows, with the folding nodes nearest. KLayout
+and Magic find no DRC error, LVS matches 94 devices and 20 ports, and the cell
+is 227.5 by 258.8 µm. The own row `ota_gain` (from `ota_dc`, at least 66 dB)
+reads 70.3 dB at `tt`, 71.4 dB at `ss_cold`, 66.5 dB at `ss_hot` and 66.9 dB at
+`ff_hot` on the extracted leaf, against 70.3, 71.4, 66.3 and 66.9 dB on the
+schematic. `signoff/dousamp.toml` has no layout key for the OTA yet, so the
+whole-circuit rows still simulate its schematic.
+
+![OTA layout](doc/ota_layout.png)
+
 ## Using it
 
 You need the tools of the machine's kit image: ngspice 45, xschem, Magic,
@@ -154,12 +174,12 @@ minutes each with all cores busy.
 `make check` draws and netlists the leaves, draws the layouts, compiles
 the sequencer, runs the Tcl tests, routes the sequencer (`make flow`), runs
 `signoff run` on `signoff/dousamp.toml` over every
-corner and on `signoff/sampler.toml` and `signoff/bias.toml`, and prints the open items. Other targets:
+corner and on `signoff/sampler.toml`, `signoff/bias.toml` and `signoff/ota.toml`, and prints the open items. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | Draws the sampler and the bias in Magic from `layout/sampler.tcl` and `layout/bias.tcl` into `build/layout/` |
-| `make layout-png` | Draws `doc/sampler_layout.png` and `doc/bias_layout.png` from those GDS files with KLayout (`layout/picture.py`) |
+| `make layout` | Draws the sampler, the bias and the OTA in Magic from `layout/sampler.tcl`, `layout/bias.tcl` and `layout/ota.tcl` into `build/layout/` |
+| `make layout-png` | Draws `doc/sampler_layout.png`, `doc/bias_layout.png` and `doc/ota_layout.png` from those GDS files with KLayout (`layout/picture.py`) |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `benches/crossings.toml`; the results are in `doc/crossings.rst` |
 | `make flow` | Routes the sequencer through the stock OpenROAD flow into `build/flow/run` and writes its transistor netlist, `build/flow/sequencer.spice`, for the `pd` bench |
 | `make accuracy` | Reruns the `sfdr` bench at `reltol` 1e-5 with a 10 ps step and compares it with the normal run |
@@ -182,7 +202,7 @@ under `doc/`). It is listed in `signoff/pending`.
 | `rtl/` | The wake-up sequencer in SystemVerilog |
 | `flow/` | The sequencer's OpenROAD configuration, constraints, figures script and SPICE writer |
 | `xschem/` | Leaf schematics (`bias`, `clockgen`, `sampler`, `ota`), drawn from the device lists in `xschem/draft/` by `xschem/draft/sch.tcl` |
-| `layout/` | The Magic scripts of the sampler core and the bias, the device procedures that they share (`devices.tcl`) and the script that draws their pictures |
+| `layout/` | The Magic scripts of the sampler core, the bias and the OTA, the device procedures that they share (`devices.tcl`) and the script that draws their pictures |
 | `spice/dousamp.spice` | Top level, written by hand, with the estimated wire loads of the routes between the leaves |
 | `benches/` | ngspice decks, one for each bench, and the crossing corners |
 | `model/` | The real-number SystemVerilog model, its record testbench and the `model` bench's script |
