@@ -195,7 +195,7 @@ proc channel {channel bottom nets} {
     return [expr {$bottom + [llength $nets] * $track_pitch}]
 }
 
-# Paint a via1 with both pads tall, for strips at the short pitch of 0.15 um
+# Paint a via1 with both pads narrow, for strips at the short pitch of 0.15 um
 # gates, where the usual wide m1 pad would close on the next strip
 proc strip_via {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -258,8 +258,14 @@ foreach row $rows {
         set unit [transistor $name $model $w $l $nf [expr {$x + $ring}] $centre]
         set x [expr {$x + 2 * $ring + $gap}]
 
+        # Run the gate down to its track
         lassign [dict get $unit gate] gate_x gate_y
         via m1 $gate_x $gate_y
+        set track $gate_track($gate)
+        rect m2 [expr {$gate_x - $riser_width / 2}] [expr {$track - 0.185}] \
+            [expr {$gate_x + $riser_width / 2}] $gate_y
+        via m2 $gate_x $track
+        land gate$row_index $gate $gate_x
 
         # Widen the north gate pad of a short finger, which the generator
         # draws under the minimum m1 area
@@ -268,12 +274,8 @@ foreach row $rows {
             rect m1 [expr {$gate_x - 0.2}] [expr {$pad_y - 0.13}] \
                 [expr {$gate_x + 0.2}] [expr {$pad_y + 0.13}]
         }
-        set track $gate_track($gate)
-        rect m2 [expr {$gate_x - $riser_width / 2}] [expr {$track - 0.185}] \
-            [expr {$gate_x + $riser_width / 2}] $gate_y
-        via m2 $gate_x $track
-        land gate$row_index $gate $gate_x
 
+        # Run the body and the strips up to their tracks
         set terminals [list $body [dict get $unit body]]
         foreach strip [dict get $unit strips] index [lsearch -all [dict get $unit strips] *] {
             lappend terminals [expr {$index % 2 ? $drain : $source}] [list $strip $centre]
