@@ -792,3 +792,20 @@ difference (``vp`` and ``vnc`` the most). Metal 3 tracks narrowed from 0.5 to
 pads (``met3.2``), so the tracks stay 0.5 µm wide. At ``ss_cold`` the
 schematic and the extracted leaf settle in 491 and 485 ns, above the 250 ns
 that the plan gives the bias.
+
+OTA layout: script error on the top-source row
+----------------------------------------------
+The first ``make layout`` of the OTA stopped with ``can't read
+"device(MTOPP1)": no such element in array``. The row was built with the
+procedure that places numbered units, while the top-source units are lettered
+(``MTOPPa`` to ``MTOPPf``). The row is now written out by name, which also
+places ``MP2BIAS`` and ``MNCSOURCE`` on the axis between its two halves.
+
+OTA layout: minimum metal 1 area on the short gates
+---------------------------------------------------
+KLayout reported 25 errors of ``m1.6`` and Magic 75 marks of ``met1.6``. The
+25 devices with 0.15 µm gates each have a north gate pad of 0.29 by 0.23 µm
+from the kit's generator (0.067 µm², against 0.083 µm²) that nothing else
+covers, while the south pads lie under the gate's via1 pad. The script now
+paints 0.40 by 0.26 µm of metal 1 over the north pad of every device shorter
+than 0.5 µm, 0.145 µm from the strips, and both decks find no error.
