@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
 
-DRAWN := sampler bias
+DRAWN := sampler bias clockgen
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -83,6 +83,7 @@ check: schematics netlists layout rtl test flow
 	signoff run $(CONFIG)
 	signoff run signoff/sampler.toml
 	signoff run signoff/bias.toml
+	signoff run signoff/clockgen.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
