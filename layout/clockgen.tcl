@@ -266,35 +266,46 @@ array set resistor {
 }
 
 # Rows from south to north: devices, then the capacitors and resistors above them
-# Each row has its p-channel devices to the west and its n-channel devices to the
-# east. The early_b gate sits at the middle of its row, between the phi1e and
-# phi1 drivers, to keep early_b short, since its load eats into the phi1e lead.
+# Each gate has its p-channel devices west of its n-channel devices, and the
+# gates that drive or take nets from other rows sit at the west end, next to
+# the spines. The early_b gate sits between the two halves of the phi1e
+# driver, to keep early_b short, since its load eats into the phi1e lead.
 set rows {
-    {{MP1 MP2 MP3 MPRUN1 MPRUN2 MPRUN3 MPRUN4 MPLATE1 MPLATE2 MPLATE3 MPLATE4
-      MP4 MP5 MP6 MP7
-      MN1 MN2 MN3 MNRUN1 MNRUN2 MNRUN3 MNRUN4 MNLATE1 MNLATE2 MNLATE3 MNLATE4
-      MN4 MN5 MN6 MN7}
-     {CREQ CS1 CSRUN1 CSRUN2 CSLATE1 CSLATE2 CS2 CS3}}
-    {{MP8 MP9 MP10 MP11 MP12 MP13 MP14 MP15 MP16
-      MN8 MN9 MN10 MN11 MN12 MN13 MN14 MN15 MN16}
+    {{MP4 MP5 MP6 MP7 MN4 MN5 MN6 MN7
+      MPLATE1 MPLATE2 MPLATE3 MPLATE4 MNLATE1 MNLATE2 MNLATE3 MNLATE4
+      MPRUN1 MPRUN2 MPRUN3 MPRUN4 MNRUN1 MNRUN2 MNRUN3 MNRUN4
+      MP1 MP2 MP3 MN1 MN2 MN3}
+     {CS2 CS3 CSLATE1 CSLATE2 CSRUN1 CSRUN2 CREQ CS1}}
+    {{MP8 MP9 MP10 MP11 MN8 MN9 MN10 MN11
+      MP12 MP13 MN12 MN13
+      MP14 MP15 MP16 MN14 MN15 MN16}
      {C1 R1 C2 R2 CS25}}
-    {{MP20 MPPRE1 MP21 MP22 MP17 MP18 MP19 MP32 MP31 MP30 MP29
-      MN29 MN30 MN31 MN32 MN19 MN17 MN18 MN20 MNPRE1 MN21 MN22}
+    {{MP20 MPPRE1 MP21 MP22 MN20 MNPRE1 MN21 MN22
+      MP17 MP18 MP19 MP32 MP31 MP30 MP29 MN29 MN30 MN31 MN32 MN19 MN17 MN18}
      {CSPRE1 CS4 CS17 CS6}}
-    {{MP26 MPPRE2 MP27 MP28 MP23 MP24 MP25
-      MN25 MN23 MN24 MN26 MNPRE2 MN27 MN28}
+    {{MP26 MPPRE2 MP27 MP28 MN26 MNPRE2 MN27 MN28
+      MP23 MP24 MP25 MN25 MN23 MN24}
      {CSPRE2 CS5}}
-    {{MP33 MP34 MP35 MP36 MP37 MP38 MP39 MP40 MP41 MP42 MP43
-      MN33 MN34 MN35 MN36 MN37 MN38 MN39 MN40 MN41 MN42 MN43 MN46 MN45 MN44}
-     {CL1 CS7 CS8 CS9 CS10 CS11 CF1 CB1}}
-    {{MP44 MP45 MP46 MP47 MP48 MP49 MP50 MP51 MP52 MP53 MP54
-      MN47 MN48 MN49 MN50 MN51 MN52 MN53 MN54 MN55 MN56 MN57 MN60 MN59 MN58}
-     {CL2 CS12 CS13 CS14 CS15 CS16 CF2 CB2}}
-    {{MP55 MP56 MP57 MP58 MP59 MP60 MP61 MP62 MP63 MP64 MP65 MP66 MP67 MP68
-      MP69 MP70 MP71
-      MN61 MN62 MN63 MN64 MN65 MN66 MN67 MN68 MN69 MN70 MN71 MN72 MN73 MN74
-      MN75 MN76 MN77 MN80 MN79 MN78}
-     {CS18 CS19 CL3 CS20 CS21 CS22 CS23 CS24 CF3 CB3}}
+    {{MP39 MP40 MP41 MN39 MN40 MN41
+      MP33 MP34 MN33 MN34
+      MP35 MP36 MP37 MP38 MN35 MN36 MN37 MN38
+      MP42 MP43 MN42 MN43
+      MN46 MN45 MN44}
+     {CS9 CS10 CL1 CS7 CS8 CS11 CF1 CB1}}
+    {{MP50 MP51 MP52 MN53 MN54 MN55
+      MP44 MP45 MN47 MN48
+      MP46 MP47 MP48 MP49 MN49 MN50 MN51 MN52
+      MP53 MP54 MN56 MN57
+      MN60 MN59 MN58}
+     {CS14 CS15 CL2 CS12 CS13 CS16 CF2 CB2}}
+    {{MP58 MP59 MP60 MN64 MN65 MN66
+      MP55 MP56 MP57 MN61 MN62 MN63
+      MP67 MP68 MP69 MN73 MN74 MN75
+      MP61 MP62 MN67 MN68
+      MP63 MP64 MP65 MP66 MN69 MN70 MN71 MN72
+      MP70 MP71 MN76 MN77
+      MN80 MN79 MN78}
+     {CS19 CS18 CS22 CS23 CL3 CS20 CS21 CS24 CF3 CB3}}
 }
 
 # Ports in the schematic's order, and the inner nets that the clocks bench probes
@@ -302,8 +313,12 @@ set ports {vdd vss clk enable precharge vcm phi1 phi1_n phi1e phi2 phi2_n phi1b 
     phi1c phi2c phi2p}
 set probes {tap1 tap2 charge1 charge2 sink1 sink2}
 
-# Spines west of the rows, with phi1 and phi1e side by side
-set spine_order {vdd vss clk enable precharge vcm phi1 phi1e phi1_n phi2 phi2_n phi1b
+# Spines west of the rows, from the rows outwards
+# The inner nets of the clock path take the spines next to the rows, to keep
+# their load low, and the ports lie furthest west, with phi1 and phi1e side by
+# side, so that the long routes are on the drivers' outputs.
+set inner_spines {clk_b clk_t n1 n2 d1 d2 plate1 plate2 run}
+set port_spines {vdd vss clk enable precharge vcm phi1_n phi1 phi1e phi2 phi2_n phi1b
     phi2b phi1c phi2c phi2p}
 
 # Routing grid, with m3 tracks east-west, m2 risers north-south and m4 risers
@@ -399,12 +414,13 @@ foreach row $rows {
 }
 
 # Ports and nets that leave their row run on spines
-set spines $spine_order
-foreach net [lsort [array names net_rows]] {
-    if {[llength $net_rows($net)] > 1 && $net ni $spines} {
+set spines {}
+foreach net [concat $inner_spines [lsort [array names net_rows]]] {
+    if {[llength $net_rows($net)] > 1 && $net ni $spines && $net ni $port_spines} {
         lappend spines $net
     }
 }
+lappend spines {*}$port_spines
 
 # Drop an m4 riser from a point to a track of the row's strip channel
 proc plate_riser {net x width top} {

@@ -125,6 +125,41 @@ rows still simulate its schematic.
 
 ![Bias layout](doc/bias_layout.png)
 
+The clock generator is drawn by `layout/clockgen.tcl` and is judged on its own
+by `signoff run signoff/clockgen.toml`, which ends in `SIGNOFF PASS`. Its
+devices stand in seven rows, each gate with its p-channel devices beside
+its n-channel devices, from the clock gate, the run and enable holds and the
+mode decode in the south, through the non-overlap latch with its RC delays
+and the phase drivers, to the three boosters in the north. Each row carries
+its own capacitors and resistors above it. Nets that stay in one row are joined across the
+row in the gaps between devices, so `early_b` runs only between the early
+gate and the `phi1e` driver, and nets that leave their row run on m2 spines
+at the west side. The ports are labelled on the outermost spines, with
+`phi1` and `phi1e` side by side, and the probed nets `tap1`, `tap2`,
+`charge1`, `charge2`, `sink1` and `sink2` are labelled on their tracks. No
+p-channel device of this leaf touches a boosted node, so every n-well is on
+`vdd`. KLayout and Magic find no DRC error, netgen matches the layout to the
+schematic uniquely with its 16 ports, and the cell is 136.7 by 319.9 µm.
+
+The own rows run `clocks` on the extracted leaf:
+
+| Corner | `clock_lead`, at least 0.3 ns | `clock_gap`, at least 0.5 ns | Clock to phase edges (`delay_ns`) |
+|---|---|---|---|
+| tt | 0.786 ns | 1.790 ns | 4.01 ns |
+| ss_cold | 1.156 ns | 2.844 ns | 6.06 ns |
+| ss_hot | 1.047 ns | 2.613 ns | 5.93 ns |
+| ff_hot | 0.593 ns | 1.482 ns | 3.17 ns |
+
+On the schematic the same bench gives a lead of 0.487 ns at `tt` and 0.361 ns
+at `ff_hot`, a gap of 0.829 and 0.699 ns, and a delay of 1.88 and 1.48 ns.
+The wiring of the extracted leaf (17 to 108 fF on each net of the clock
+gate, latch, delays and drivers) slows the `phi1` path more than the
+`phi1e` path, so the lead and the gap grow, and the delay from `clk` to the phases roughly
+doubles. `signoff/dousamp.toml` has no layout key for the clock generator
+yet, so the whole-circuit rows still simulate its schematic.
+
+![Clock generator layout](doc/clockgen_layout.png)
+
 ## Using it
 
 You need the tools of the machine's kit image: ngspice 45, xschem, Magic,
@@ -154,12 +189,12 @@ minutes each with all cores busy.
 `make check` draws and netlists the leaves, draws the layouts, compiles
 the sequencer, runs the Tcl tests, routes the sequencer (`make flow`), runs
 `signoff run` on `signoff/dousamp.toml` over every
-corner and on `signoff/sampler.toml` and `signoff/bias.toml`, and prints the open items. Other targets:
+corner and on `signoff/sampler.toml`, `signoff/bias.toml` and `signoff/clockgen.toml`, and prints the open items. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | Draws the sampler and the bias in Magic from `layout/sampler.tcl` and `layout/bias.tcl` into `build/layout/` |
-| `make layout-png` | Draws `doc/sampler_layout.png` and `doc/bias_layout.png` from those GDS files with KLayout (`layout/picture.py`) |
+| `make layout` | Draws the sampler, the bias and the clock generator in Magic from `layout/sampler.tcl`, `layout/bias.tcl` and `layout/clockgen.tcl` into `build/layout/` |
+| `make layout-png` | Draws `doc/sampler_layout.png`, `doc/bias_layout.png` and `doc/clockgen_layout.png` from those GDS files with KLayout (`layout/picture.py`) |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `benches/crossings.toml`; the results are in `doc/crossings.rst` |
 | `make flow` | Routes the sequencer through the stock OpenROAD flow into `build/flow/run` and writes its transistor netlist, `build/flow/sequencer.spice`, for the `pd` bench |
 | `make accuracy` | Reruns the `sfdr` bench at `reltol` 1e-5 with a 10 ps step and compares it with the normal run |
@@ -182,7 +217,7 @@ under `doc/`). It is listed in `signoff/pending`.
 | `rtl/` | The wake-up sequencer in SystemVerilog |
 | `flow/` | The sequencer's OpenROAD configuration, constraints, figures script and SPICE writer |
 | `xschem/` | Leaf schematics (`bias`, `clockgen`, `sampler`, `ota`), drawn from the device lists in `xschem/draft/` by `xschem/draft/sch.tcl` |
-| `layout/` | The Magic scripts of the sampler core and the bias, the device procedures that they share (`devices.tcl`) and the script that draws their pictures |
+| `layout/` | The Magic scripts of the sampler core, the bias and the clock generator, the device procedures that they share (`devices.tcl`) and the script that draws their pictures |
 | `spice/dousamp.spice` | Top level, written by hand, with the estimated wire loads of the routes between the leaves |
 | `benches/` | ngspice decks, one for each bench, and the crossing corners |
 | `model/` | The real-number SystemVerilog model, its record testbench and the `model` bench's script |
