@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@test -s $@
 
-DRAWN := sampler bias ota
+DRAWN := sampler bias ota clockgen
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -84,6 +84,7 @@ check: schematics netlists layout rtl test flow
 	signoff run signoff/sampler.toml
 	signoff run signoff/bias.toml
 	signoff run signoff/ota.toml
+	signoff run signoff/clockgen.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
