@@ -809,3 +809,41 @@ from the kit's generator (0.067 µm², against 0.083 µm²) that nothing else
 covers, while the south pads lie under the gate's via1 pad. The script now
 paints 0.40 by 0.26 µm of metal 1 over the north pad of every device shorter
 than 0.5 µm, 0.145 µm from the strips, and both decks find no error.
+
+Clock generator layout: device table read as a list
+---------------------------------------------------
+The device table of ``layout/clockgen.tcl`` was first one ``array set`` with a
+comment line above each group of devices. Inside the braces those lines are
+list elements, so the table was shifted and Magic stopped with ``can't read
+"device(MP1)": no such element in array``. The table is now one ``array set``
+for each group, with its label outside the braces.
+
+Clock generator layout: DRC on the 0.15 µm devices
+--------------------------------------------------
+The shared via procedure draws an m1 pad 0.32 µm wide, which fits the strips
+of the longer devices in the sampler and the bias. At 0.15 µm the finger pitch
+is 0.44 µm, so the pads on the source and drain strips were 0.12 µm apart
+(``m1.2``, ``met1.2``). These strips now take a via1 whose pads are 0.26 µm
+wide. The unused north gate pad of each 0.15 µm device was under the minimum
+m1 area (``m1.6``, ``met1.6``) and is widened to 0.40 by 0.23 µm. Tracks
+narrowed from 0.5 to 0.3 µm left notches beside their 0.5 µm via pads
+(``m3.2``, ``met3.2``), so the tracks stay 0.5 µm wide.
+
+Clock generator layout: LVS on the multi-finger plate drivers
+-------------------------------------------------------------
+At 0.15 µm the kit's generator puts the gate contacts of neighbouring fingers
+on opposite sides of the diffusion, so the gate bar on the south side missed
+every second finger of ``MP22``, ``MN22``, ``MP28``, ``MN28`` and ``MP60``, and
+netgen found devices with floating gates. Multi-finger devices shorter than
+0.5 µm are now drawn as single fingers in parallel, which netgen merges.
+
+Clock generator layout: slower phases on the extracted leaf
+-----------------------------------------------------------
+No row failed, but the first arrangement put about 50 fF on ``clk_b`` and
+90 fF on ``d2``, and ``clocks`` on the extracted leaf gave 4.98 ns from ``clk``
+to the phases at ``tt``, against 1.88 ns on the schematic. The devices now
+stand gate by gate, the gates that drive other rows sit next to the spines,
+and the clock path takes the inner spines, which gives 4.01 ns. The channel
+routing still roughly doubles the schematic's delay, and the extra load slows
+``phi1`` more than ``phi1e``, so the lead grows from 0.361 to 0.593 ns at
+``ff_hot``. The whole circuit does not simulate this extraction yet.
