@@ -13,10 +13,11 @@ Last run
 --------
 
 ``make -j 3 accuracy`` at ``tt``, with the sampler extracted from its layout
-and nominal devices (``--samples 0``), on the tree in which the records first
-started at the 24th read after the release and before the later wake-up
-changes to the bias and the OTA. The three runs went side by side, one core
-each, and the fine run took about 26 minutes.
+and nominal devices (``--samples 0``), on the tree with the stiffer ``vcmi``
+and four switched CMFB units a side (design notes, common mode settled at
+ready), before the other three leaves were drawn. The three runs went side by
+side, one core each, and the fine run took about 48 minutes while a CI run
+shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -26,20 +27,21 @@ each, and the fine run took about 26 minutes.
      - ``hd3_db``
      - ``cm_drift_mv``
    * - ``signoff sim signoff/dousamp.toml sfdr --corner tt --samples 0``
-     - 93.331
-     - -93.331
-     - 0.0019
+     - 92.395
+     - -92.395
+     - 0.0009
    * - the same with ``--at phase=37``
-     - 93.259
-     - -93.259
-     - 0.0006
+     - 91.956
+     - -91.956
+     - 0.0012
    * - ``signoff sim signoff/dousamp.toml sfdr_fine --corner tt``
-     - 93.709
-     - -93.709
+     - 92.158
+     - -92.158
      - 0.0001
 
-The three ``sfdr_db`` figures lie within 0.450 dB (``ACCURACY AGREES``). In
-every run the largest spur is the third harmonic.
+The three ``sfdr_db`` figures lie within 0.439 dB (``ACCURACY AGREES``). In
+every run the largest spur is the third harmonic. The run before the wake-up
+changes gave 93.331, 93.259 and 93.709 dB, 0.450 dB apart.
 
 Before the records were settled, the same deck gave 98.875 dB at the project's
 settings and 97.564 dB at the tight ones, 1.311 dB apart, and 95.3 dB with the
