@@ -17,7 +17,7 @@ and nominal devices (``--samples 0``), on the tree with the stiffer ``vcmi``
 and four switched CMFB units a side (design notes, common mode settled at
 ready), before the other three leaves were drawn. The three runs went side by
 side, one core each, and the fine run took about 48 minutes while a CI run
-shared the machine.
+and the layout work shared the machine.
 
 .. list-table::
    :header-rows: 1
