@@ -205,88 +205,85 @@ layout (capacitance only) with the bias, clock generator and OTA as
 schematics. "Schematic" rows simulate the leaf named in the row from its
 schematic, and the model rows come from the ``model`` bench.
 
-==============================  ============  ================  =======================  ================================
-Row                             Limit         Worst             Corner                   Source
-==============================  ============  ================  =======================  ================================
-``function_tt``                 ≤ 5 mV        0.581 mV          ``tt``                   extracted core
-``function``                    ≤ 5 mV        1.090 mV          ``ss_hot``               extracted core
-``sfdr``                        ≥ 62 dB       83.46 dB          ``ss_hot``               extracted core
-``sfdr_mismatch``               ≥ 62 dB       93.77 dB          ``tt``, sample 8         extracted core
-``sfdr_68`` (stretch)           ≥ 68 dB       98.88 dB          ``tt``                   extracted core
-``power``                       ≤ 1.2 mW      0.963 mW          ``tt``                   extracted core
-``noise`` (estimate)            ≤ 250 µV      207.5 µV          ``ff_hot``               hold loop, extracted
-``pm``                          ≥ 55°         81.6°             ``ff_hot``, low range    hold loop, extracted
-``pm_cm``                       ≥ 45°         77.0°             ``ss_cold``, high range  hold loop, extracted
-``settle_low``                  ≤ 0.5 mV      0.0101 mV         ``ss_hot``               extracted core
-``settle_high`` (own)           printed only  0.417 mV          ``ss_hot``               extracted core
-``wake``                        ≤ 1000 ns     597.1 ns          every corner             extracted core, RTL
-``wake_400`` (stretch)          ≤ 400 ns      597.1 ns, missed  every corner             extracted core, RTL
-``startup``                     ≤ 2000 ns     509.1 ns          every corner             extracted core, RTL
-``pd_current``                  ≤ 2 µA        0.336 µA          ``ff_hot``               extracted core, routed sequencer
-``switch_input`` (own)          ≤ 150 Ω       97.1 Ω            ``ss_hot``               extracted core
-``switch_flip`` (own)           ≤ 500 Ω       266.4 Ω           ``ss_hot``               extracted core
-``ota_gain`` (own)              ≥ 66 dB       66.79 dB          ``ff_hot``               schematic
-``ota_gain_lowv`` (own)         ≥ 66 dB       65.45 dB, missed  ``ff_hot``, 1.62 V       schematic
-``clock_gap`` (own)             ≥ 0.5 ns      0.664 ns          ``ff_hot``               schematic
-``clock_lead`` (own)            ≥ 0.3 ns      0.356 ns          ``ff_hot``               schematic
-``stress_pair`` (own)           ≤ 2.08 V      2.074 V           ``ff_hot``               extracted core
-``stress_junction`` (own)       ≤ 0.3 V       0.259 V           ``ff_hot``               extracted core
-``stress_pair_cold`` (own)      ≤ 2.08 V      2.110 V, missed   ``ff_hot``, -40 °C       extracted core
-``stress_junction_cold`` (own)  ≤ 0.3 V       0.254 V           ``ff_hot``, -40 °C       extracted core
-``model_sfdr``                  ≤ 3 dB        4.85 dB, missed   ``tt``                   model against extracted core
-``model_floor`` (own)           ≥ 62 dB       94.03 dB          ``tt``                   model
-``model_sndr_high``             printed only  64.32 dB          ``tt``                   model
-``model_sndr_low``              printed only  65.16 dB          ``tt``                   model
-``logic_bench``                 0 failures    0                 none                     RTL and model
-``logic_reset``                 0 unknowns    0                 none                     RTL
-``logic_setup``                 ≥ 0 ns        7.521 ns          slow library             routed sequencer
-``logic_hold``                  ≥ 0 ns        0.162 ns          fast library             routed sequencer
-``logic_route``                 0 violations  0                 none                     routed sequencer
-==============================  ============  ================  =======================  ================================
+==============================  ============  ===================  =======================  ================================
+Row                             Limit         Worst                Corner                   Source
+==============================  ============  ===================  =======================  ================================
+``function_tt``                 ≤ 5 mV        0.588 mV             ``tt``                   extracted core
+``function``                    ≤ 5 mV        1.165 mV             ``ss_hot``               extracted core
+``sfdr``                        ≥ 62 dB       76.58 dB             ``ss_cold``              extracted core
+``sfdr_mismatch``               ≥ 62 dB       89.11 dB             ``tt``, sample 3         extracted core
+``sfdr_68`` (stretch)           ≥ 68 dB       92.40 dB             ``tt``                   extracted core
+``sfdr_settled`` (own)          ≤ 0.1 mV      0.0035 mV            ``ff_hot``               extracted core
+``power``                       ≤ 1.2 mW      1.143 mW             ``tt``                   extracted core
+``noise`` (estimate)            ≤ 250 µV      206.7 µV             ``ff_hot``               hold loop, extracted
+``pm``                          ≥ 55°         81.9°                ``ff_hot``, low range    hold loop, extracted
+``pm_cm``                       ≥ 45°         70.7°                ``ss_cold``, high range  hold loop, extracted
+``settle_low``                  ≤ 0.5 mV      0.0145 mV            ``ss_hot``               extracted core
+``settle_high`` (own)           printed only  0.609 mV             ``ss_hot``               extracted core
+``wake``                        ≤ 1000 ns     397.1 ns             every corner             extracted core, RTL
+``wake_400`` (stretch)          ≤ 400 ns      397.1 ns             every corner             extracted core, RTL
+``wake_precharge`` (own)        ≤ 100 mV      99.34 mV             ``ss_cold``              extracted core, RTL
+``wake_ready_cm`` (own)         ≤ 1 mV        0.375 mV             ``ss_hot``               extracted core, RTL
+``startup``                     ≤ 2000 ns     309.1 ns             every corner             extracted core, RTL
+``pd_current``                  ≤ 2 µA        0.772 µA             ``ff_hot``               extracted core, routed sequencer
+``switch_input`` (own)          ≤ 150 Ω       97.1 Ω               ``ss_hot``               extracted core
+``switch_flip`` (own)           ≤ 500 Ω       266.6 Ω              ``ss_hot``               extracted core
+``ota_gain`` (own)              ≥ 66 dB       66.35 dB             ``ss_hot``               schematic
+``ota_gain_lowv`` (own)         ≥ 66 dB       65.11 dB, missed     ``ff_hot``, 1.62 V       schematic
+``clock_gap`` (own)             ≥ 0.5 ns      0.699 ns             ``ff_hot``               schematic
+``clock_lead`` (own)            ≥ 0.3 ns      0.361 ns             ``ff_hot``               schematic
+``stress_pair`` (own)           ≤ 2.08 V      2.064 V              ``ff_hot``               extracted core
+``stress_junction`` (own)       ≤ 0.3 V       0.251 V              ``ff_hot``               extracted core
+``stress_pair_cold`` (own)      ≤ 2.08 V      2.069 V              ``ff_hot``, -40 °C       extracted core
+``stress_junction_cold`` (own)  ≤ 0.3 V       0.253 V              ``ff_hot``, -40 °C       extracted core
+``model_sfdr``                  ≤ 3 dB        0.028 dB             ``tt``                   model against extracted core
+``model_floor`` (own)           ≥ 62 dB       92.37 dB             ``tt``                   model
+``model_sndr_high``             printed only  64.34 dB             ``tt``                   model
+``model_sndr_low``              printed only  65.20 dB             ``tt``                   model
+``logic_bench``                 0 failures    0                    none                     RTL and model
+``logic_reset``                 0 unknowns    0                    none                     RTL
+``logic_setup``                 ≥ 0 ns        6.776 ns             slow library             routed sequencer
+``logic_hold``                  ≥ 0 ns        0.166 ns             fast library             routed sequencer
+``logic_route``                 0 violations  0                    none                     routed sequencer
+==============================  ============  ===================  =======================  ================================
 
 ``wake`` and ``startup`` co-simulate the sequencer's RTL in Icarus with the
 transistors, and the wake time counts from the fall of ``sleep``. ``noise`` is
 an estimate from ``.noise`` of the hold loop plus the sampled kT/C term,
 because ngspice has no periodic noise analysis. In the mismatch run at ``tt``
-the second harmonic is at most -99.0 dBc (sample 5) and the third between
--101.1 and -93.8 dBc.
+the second harmonic is at most -108.6 dBc (sample 1) and the third between
+-93.1 and -89.1 dBc.
+
+The output common mode moves with mismatch, because the CMFB steers only 6 of
+the 23 sink units a side. Over the eight mismatch samples of that run it lies
+from 22.4 mV below to 6.1 mV above ``vcm`` (``cm_error_mv``), well inside the
+±0.2 V swing over which the OTA's gain rows are judged.
 
 Not met and not run
 -------------------
 
-Three rows miss, and the run ends in ``SIGNOFF OPEN`` with each listed in
-``signoff/pending`` with its best figure and three recorded attempts:
+One row misses, and the run ends in ``SIGNOFF OPEN``. ``ota_gain_lowv`` is
+marked out of reach with three recorded attempts and stands in
+``signoff/pending`` with its best figure. The OTA's gain is 65.11 dB with fast
+transistors at 85 °C and 1.62 V, 0.89 dB under the plan's 66 dB, set by the
+folding node's conductance. Each attempt that raised it moved another row
+past its limit (``stress_pair``, ``settle_high`` against the converter's
+step, ``wake_precharge``). ``sfdr`` at that crossing was 87.7 dB on the
+extracted core (``signoff sim signoff/dousamp.toml sfdr --corner ff_hot --at
+vdd=1.62 --samples 0``, before the over-voltage changes to the switches and
+the OTA), so the output did not show it.
 
-* ``model_sfdr``: the model's third harmonic comes from the static
-  end-of-hold error of a hold-step run and is 4.85 dB above the transistors',
-  whose distortion depends on the moving input. The model is pessimistic, so
-  its SNDR figures are lower bounds. The attempts are in the model's notes.
-* ``ota_gain_lowv``: the OTA's gain is 65.45 dB with fast transistors at
-  85 °C and 1.62 V, 0.55 dB under the plan's 66 dB. ``sfdr`` at that crossing
-  was 87.7 dB on the extracted core (``signoff sim signoff/dousamp.toml sfdr
-  --corner ff_hot --at vdd=1.62 --samples 0``, before the over-voltage
-  changes to the switches and the OTA), so the output did not show it.
-* ``stress_pair_cold``: with fast transistors at -40 °C and 1.98 V the input
-  switch's hold-release PMOS sees 2.110 V, 30 mV over 2.08 V, for about
-  0.1 ns at each power-down that cuts a track phase short. At 85 °C the
-  same device stays within the limit.
-
-The ``wake_400`` stretch figure is missed. The sequencer adds one cycle by
-registering ``enable`` and holds precharge one cycle above the shortest
-count that settles, so the first settled sample comes 597.1 ns after the fall
-of ``sleep``.
-
-The transient accuracy check (``make accuracy``) misses too. At ``tt`` the
-``sfdr`` bench gives 98.88 dB at the project's settings and 97.56 dB at
-``reltol`` 1e-5 with a 10 ps step, 1.31 dB apart against the 1 dB allowed.
-Both figures lie far above the 62 dB limit, and the worst corner has 21 dB of
-margin, but the model comparison moves with them.
+``wake_precharge`` is met with 0.66 mV to spare at ``ss_cold``, where the
+outputs follow the ``vcm`` pin as the ties' current pulls it through the
+bench's 1 kΩ source.
 
 The crossing corners (``make crossings``) were run once, outside CI, as
 recorded in the crossing runs. The low range was not co-simulated with the
-sequencer, which the ``sequencer`` bench checks on the model alone. The
-bias, clock generator and OTA are not drawn, so their figures carry no
-layout parasitics beyond the estimated wire loads.
+sequencer, which the ``sequencer`` bench checks on the model alone. The bias,
+OTA and clock generator are drawn and each is signed off on its own
+(``signoff/bias.toml``, ``signoff/ota.toml``, ``signoff/clockgen.toml``), but
+the whole-circuit rows above still simulate their schematics with estimated
+wire loads.
 
 Plots
 -----

@@ -685,7 +685,9 @@ their common drain, which floated and was kicked 85 mV above ``vdd`` at -40 °C.
 drain moved the case to wake-up, where the falling gate line kicked it below
 ``vss`` (2.114 V on a mirror unit). A PMOS switch now holds the drain at
 ``vdd`` in power-down, and ``stress`` at ``ff_hot`` gives 2.0637 V, and
-2.0694 V at -40 °C.
+2.0694 V at -40 °C. ``pd`` at ``ff_hot`` then gives 0.772 µA, against
+0.610 µA with the pull-down, within the 2 µA limit. Which device leaks the
+difference was not traced.
 
 The switched units load each output at the start of hold, which costs SFDR
 at ``ss_cold``, where the OTA is slowest. One wake run at each corner

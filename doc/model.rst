@@ -166,29 +166,31 @@ signoff/dousamp.toml model --corner tt``.
 Last run
 --------
 
-The figures below come from the bench at ``tt`` on the extracted sampler core
-(``signoff sim signoff/dousamp.toml model --corner tt``), on the tree in which
-the records first started at the 24th read after the release, before the
-later wake-up changes to the bias and the OTA.
+The figures below come from the bench at ``tt`` on the extracted sampler core,
+in the CI run on a clean clone that the README's table comes from (``signoff
+run signoff/dousamp.toml``), on the tree with the stiffer ``vcmi`` and four
+switched CMFB units a side.
 
 =========================  ===========
 Figure                     Value
 =========================  ===========
-``transistor_sfdr_db``     93.331 dB
-``sfdr_db``                93.963 dB
-``sfdr_delta_db``          0.632 dB
-``hd3_db``                 -93.963 dBc
-``sndr_high_db``           64.310 dB
-``sndr_low_db``            65.154 dB
+``transistor_sfdr_db``     92.395 dB
+``sfdr_db``                92.367 dB
+``sfdr_delta_db``          0.028 dB
+``hd3_db``                 -92.367 dBc
+``sndr_high_db``           64.343 dB
+``sndr_low_db``            65.200 dB
 =========================  ===========
 
-The model meets ``model_sfdr`` (at most 3 dB) with 2.37 dB to spare. In both
+The model meets ``model_sfdr`` (at most 3 dB) with 2.97 dB to spare. In both
 records the largest spur is the third harmonic. The hold-step run gives a
-cubic end-of-hold error of -5.00e-4 V/V³ on the 10 MS/s range, from 16 levels
-with a fit residual of at most 1.19 µV, and puts the model's third harmonic
-at -94.0 dBc. The bench took about 4 minutes. The runs overlap, and the
-transistors' ``sfdr`` deck, the longest, took 158 s, the hold-step runs 85 s
-and 88 s.
+cubic end-of-hold error of -6.01e-4 V/V³ on the 10 MS/s range, from 16 levels
+with a fit residual of at most 1.51 µV. The runs overlap, and the
+transistors' ``sfdr`` deck, the longest, took 248 s and the hold-step runs
+150 s each, with the rest of the CI run sharing the machine.
+
+The run before the wake-up changes gave 93.331 dB on the transistors and
+93.963 dB from the model, 0.632 dB apart, with a cubic of -5.00e-4 V/V³.
 
 Earlier miss
 ------------

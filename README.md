@@ -42,58 +42,65 @@ and with it `signoff run signoff/dousamp.toml` over every corner) on a clean
 clone of this tree. Every whole-circuit bench simulates the sampler as
 extracted from its drawn layout (`layout/sampler.tcl`, capacitance only), under
 the hand-written top with the schematic netlists of `bias`, `clockgen` and
-`ota`. That run's table marks every whole-circuit row "on the schematic", since
-not every leaf is drawn. The Netlist column below says which netlist each
-figure comes from. "Worst" is the worst value over the corners that the row
-names, and "corner" is where it was seen. The datasheet (`doc/datasheet.rst`)
-gives the same table as a user guide.
+`ota`. Those three leaves are drawn too (below), but `signoff/dousamp.toml`
+does not simulate their extractions yet, so that run's table marks every
+whole-circuit row "on the schematic". The Netlist column below says which
+netlist each figure comes from. "Worst" is the worst value over the corners
+that the row names, and "corner" is where it was seen. The datasheet
+(`doc/datasheet.rst`) gives the same table as a user guide.
 
-Nothing here is signed off. The run ends in `SIGNOFF OPEN`, because three rows
-miss: `model_sfdr`, and the own rows `ota_gain_lowv` and `stress_pair_cold` at
-the crossing corners. Each stands in `signoff/pending` with its best figure
-and three recorded attempts.
+Nothing here is signed off. The run ends in `SIGNOFF OPEN`, because the own
+row `ota_gain_lowv` misses at its crossing corner. It is marked out of reach
+with three recorded attempts (`doc/records/`) and stands in `signoff/pending`
+with its best figure. Every other row is met. `signoff/pending` also lists
+the three drawn leaves that the whole circuit does not simulate yet.
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| `function_tt`, held output against sampled input | at most 5 mV | 0.581 mV | tt | extracted core |
-| `function`, the same at every corner | at most 5 mV | 1.090 mV | ss_hot | extracted core |
-| `sfdr`, 10 MS/s, input at 31/64 fs, 64 points | at least 62 dB | 83.46 dB | ss_hot | extracted core |
-| `sfdr_mismatch`, 8 fixed-seed samples | at least 62 dB | 93.77 dB | tt, sample 8 | extracted core |
-| `sfdr_68`, stretch | at least 68 dB | 98.88 dB | tt | extracted core |
-| `power` at 10 MS/s | at most 1.2 mW | 0.963 mW | tt | extracted core |
-| `noise`, held differential output noise at 85 °C (estimate) | at most 250 µV | 207.5 µV | ff_hot | extracted core in the hold loop |
-| `pm`, differential hold loop, both ranges | at least 55° | 81.6° | ff_hot, 2.5 MS/s range | extracted core in the hold loop |
-| `pm_cm`, common-mode loop, both ranges | at least 45° | 77.0° | ss_cold, 10 MS/s range | extracted core in the hold loop |
-| `settle_low`, 0.8 V step at 2.5 MS/s, low range | at most 0.5 mV | 0.0101 mV | ss_hot | extracted core |
-| `wake`, fall of `sleep` to first sample within 1 mV | at most 1000 ns | 597.1 ns | every corner | extracted core, sequencer co-simulated |
-| `wake_400`, stretch | at most 400 ns | 597.1 ns, missed | every corner | extracted core, sequencer co-simulated |
-| `pd_current`, power-down supply current | at most 2 µA | 0.336 µA | ff_hot | extracted core and routed sequencer |
-| `startup`, 1 µs supply ramp to first good sample | at most 2000 ns | 509.1 ns | every corner | extracted core, sequencer co-simulated |
-| `settle_high` (own, no limit), 0.8 V step at 10 MS/s, full range | printed only | 0.417 mV | ss_hot | extracted core |
+| `function_tt`, held output against sampled input | at most 5 mV | 0.588 mV | tt | extracted core |
+| `function`, the same at every corner | at most 5 mV | 1.165 mV | ss_hot | extracted core |
+| `sfdr`, 10 MS/s, input at 31/64 fs, 64 points | at least 62 dB | 76.58 dB | ss_cold | extracted core |
+| `sfdr_mismatch`, 8 fixed-seed samples | at least 62 dB | 89.11 dB | tt, sample 3 | extracted core |
+| `sfdr_68`, stretch | at least 68 dB | 92.40 dB | tt | extracted core |
+| `sfdr_settled` (own row), common-mode drift over the record | at most 0.1 mV | 0.0035 mV | ff_hot | extracted core |
+| `power` at 10 MS/s | at most 1.2 mW | 1.143 mW | tt | extracted core |
+| `noise`, held differential output noise at 85 °C (estimate) | at most 250 µV | 206.7 µV | ff_hot | extracted core in the hold loop |
+| `pm`, differential hold loop, both ranges | at least 55° | 81.9° | ff_hot, 2.5 MS/s range | extracted core in the hold loop |
+| `pm_cm`, common-mode loop, both ranges | at least 45° | 70.7° | ss_cold, 10 MS/s range | extracted core in the hold loop |
+| `settle_low`, 0.8 V step at 2.5 MS/s, low range | at most 0.5 mV | 0.0145 mV | ss_hot | extracted core |
+| `wake`, fall of `sleep` to first sample within 1 mV | at most 1000 ns | 397.1 ns | every corner | extracted core, sequencer co-simulated |
+| `wake_400`, stretch | at most 400 ns | 397.1 ns | every corner | extracted core, sequencer co-simulated |
+| `wake_precharge` (own row), outputs from `vcm` in precharge | at most 100 mV | 99.34 mV | ss_cold | extracted core, sequencer co-simulated |
+| `wake_ready_cm` (own row), common mode at `ready` | at most 1 mV | 0.375 mV | ss_hot | extracted core, sequencer co-simulated |
+| `pd_current`, power-down supply current | at most 2 µA | 0.772 µA | ff_hot | extracted core and routed sequencer |
+| `startup`, 1 µs supply ramp to first good sample | at most 2000 ns | 309.1 ns | every corner | extracted core, sequencer co-simulated |
+| `settle_high` (own, no limit), 0.8 V step at 10 MS/s, full range | printed only | 0.609 mV | ss_hot | extracted core |
 | `switch_input` (own row), bootstrapped input switch | at most 150 Ω | 97.1 Ω | ss_hot | extracted core |
-| `switch_flip` (own row), bootstrapped flip-around switch | at most 500 Ω | 266.4 Ω | ss_hot | extracted core |
-| `ota_gain` (own row), OTA DC gain over ±0.2 V | at least 66 dB | 66.79 dB | ff_hot | schematic |
-| `ota_gain_lowv` (own row), the same at 1.62 V | at least 66 dB | 65.45 dB, missed | ff_hot at 1.62 V | schematic |
-| `clock_gap` (own row), phi1 to phi2 non-overlap | at least 0.5 ns | 0.664 ns | ff_hot | schematic |
-| `clock_lead` (own row), phi1e ahead of phi1 | at least 0.3 ns | 0.356 ns | ff_hot | schematic |
-| `stress_pair` (own row), largest pair voltage | at most 2.08 V | 2.074 V | ff_hot (1.98 V) | extracted core |
-| `stress_junction` (own row), largest forward bias | at most 0.3 V | 0.259 V | ff_hot (1.98 V) | extracted core |
-| `stress_pair_cold` (own row), the same at -40 °C | at most 2.08 V | 2.110 V, missed | ff_hot at -40 °C | extracted core |
-| `stress_junction_cold` (own row), the same at -40 °C | at most 0.3 V | 0.254 V | ff_hot at -40 °C | extracted core |
-| `model_sfdr`, model SFDR against the transistors, 64 points | at most 3 dB | 4.85 dB, missed | tt | model against the extracted core |
-| `model_floor` (own row), model SFDR, noise off | at least 62 dB | 94.03 dB | tt | model |
-| `model_sndr_high`, stretch, 4096 points at 10 MS/s | printed only | 64.32 dB | tt | model |
-| `model_sndr_low`, stretch, 4096 points at 2.5 MS/s | printed only | 65.16 dB | tt | model |
+| `switch_flip` (own row), bootstrapped flip-around switch | at most 500 Ω | 266.6 Ω | ss_hot | extracted core |
+| `ota_gain` (own row), OTA DC gain over ±0.2 V | at least 66 dB | 66.35 dB | ss_hot | schematic |
+| `ota_gain_lowv` (own row), the same at 1.62 V | at least 66 dB | 65.11 dB, missed, out of reach | ff_hot at 1.62 V | schematic |
+| `clock_gap` (own row), phi1 to phi2 non-overlap | at least 0.5 ns | 0.699 ns | ff_hot | schematic |
+| `clock_lead` (own row), phi1e ahead of phi1 | at least 0.3 ns | 0.361 ns | ff_hot | schematic |
+| `stress_pair` (own row), largest pair voltage | at most 2.08 V | 2.064 V | ff_hot (1.98 V) | extracted core |
+| `stress_junction` (own row), largest forward bias | at most 0.3 V | 0.251 V | ff_hot (1.98 V) | extracted core |
+| `stress_pair_cold` (own row), the same at -40 °C | at most 2.08 V | 2.069 V | ff_hot at -40 °C | extracted core |
+| `stress_junction_cold` (own row), the same at -40 °C | at most 0.3 V | 0.253 V | ff_hot at -40 °C | extracted core |
+| `model_sfdr`, model SFDR against the transistors, 64 points | at most 3 dB | 0.028 dB | tt | model against the extracted core |
+| `model_floor` (own row), model SFDR, noise off | at least 62 dB | 92.37 dB | tt | model |
+| `model_sndr_high`, stretch, 4096 points at 10 MS/s | printed only | 64.34 dB | tt | model |
+| `model_sndr_low`, stretch, 4096 points at 2.5 MS/s | printed only | 65.20 dB | tt | model |
 | `logic_bench`, sequencer bench failures | at most 0 | 0 | none | RTL and model |
 | `logic_reset`, unknown outputs after reset in Icarus | at most 0 | 0 | none | RTL |
-| `logic_setup`, worst setup slack, slow and fast | at least 0 ns | 7.521 ns | slow library | routed sequencer |
-| `logic_hold`, worst hold slack, slow and fast | at least 0 ns | 0.162 ns | fast library | routed sequencer |
+| `logic_setup`, worst setup slack, slow and fast | at least 0 ns | 6.776 ns | slow library | routed sequencer |
+| `logic_hold`, worst hold slack, slow and fast | at least 0 ns | 0.166 ns | fast library | routed sequencer |
 | `logic_route`, routing and antenna violations | at most 0 | 0 | none | routed sequencer |
 
 `settle_high` is printed because the 10-bit converter that follows has a 0.78 mV
-step. The `sfdr` bench also prints the second and third harmonics in dBc. Over
-the eight mismatch samples at `tt` the worst `hd2_db` is -99.0 dBc (sample 5),
-and `hd3_db` ranges from -101.1 to -93.8 dBc.
+step. The `sfdr` bench also prints the second and third harmonics in dBc, and
+the output common mode against `vcm`. Over the eight mismatch samples at `tt`
+the worst `hd2_db` is -108.6 dBc (sample 1), `hd3_db` ranges from -93.1 to
+-89.1 dBc, and the output common mode lies from 22.4 mV below to 6.1 mV above
+`vcm`.
 
 The same run catches the four planted faults: `crossed_flip_outputs` (the
 sampler's flip-around outputs crossed in the top) by `function_tt`;
@@ -105,8 +112,8 @@ model's on-resistance table (`bootstrap_to_vss_model`); and `precharge_early`
 
 The drawn core is judged on its own by `signoff run signoff/sampler.toml`, which
 ends in `SIGNOFF PASS` in the same CI run. KLayout and Magic find no DRC error,
-LVS matches 98 devices and 14 ports, the cell is 198.0 by 104.5 µm, and
-`switch_input` on the extracted core is 64.1 Ω at `tt`, 70.1 Ω at `ss_cold`,
+LVS matches 102 devices and 14 ports, the cell is 198.0 by 108.7 µm, and
+`switch_input` on the extracted core is 64.1 Ω at `tt`, 70.2 Ω at `ss_cold`,
 97.1 Ω at `ss_hot` and 60.8 Ω at `ff_hot`. The planted
 layout fault `unit_to_other_side` fails LVS there.
 
@@ -217,7 +224,7 @@ corner and on `signoff/sampler.toml`, `signoff/bias.toml`, `signoff/ota.toml` an
 | `make layout-png` | Draws `doc/sampler_layout.png`, `doc/bias_layout.png`, `doc/ota_layout.png` and `doc/clockgen_layout.png` from those GDS files with KLayout (`layout/picture.py`) |
 | `make crossings` | Runs each block's shortest bench at the crossing corners of `benches/crossings.toml`; the results are in `doc/crossings.rst` |
 | `make flow` | Routes the sequencer through the stock OpenROAD flow into `build/flow/run` and writes its transistor netlist, `build/flow/sequencer.spice`, for the `pd` bench |
-| `make accuracy` | Reruns the `sfdr` bench at `reltol` 1e-5 with a 10 ps step and compares it with the normal run |
+| `make accuracy` | Runs the `sfdr` bench at `tt` as it is, with the input 37° later, and at `reltol` 1e-5 with a 10 ps step, and checks that the three agree within 1 dB |
 | `make model` | Runs the `model` bench at `tt`: the model's block runs, the transistors' `sfdr` deck and the model's records (`doc/model.rst`) |
 | `make rtl` | Compiles the sequencer for the co-simulated `wake` and `startup` decks |
 | `make sequencer` | Runs the sequencer's testbench with the model and its Icarus reset test |
@@ -225,10 +232,11 @@ corner and on `signoff/sampler.toml`, `signoff/bias.toml`, `signoff/ota.toml` an
 | `make conditions` | Runs `sfdr` at `ss_hot` at both ends of the duty cycle, reference current and input common-mode ranges (datasheet) |
 | `make plots` | Draws the datasheet's plots from the last `signoff run` (`PLOT_RUN`, default `build/signoff/dousamp`); needs gnuplot (Debian's `gnuplot-nox`) |
 
-The last `make accuracy` run, on this tree at `tt`, fails: `sfdr_db` is
-98.875 dB at the project's settings and 97.564 dB at `reltol` 1e-5 with a 10 ps
-step, 1.311 dB apart against the 1 dB allowed (notes on transient accuracy
-under `doc/`). It is listed in `signoff/pending`.
+The last `make -j 3 accuracy` run at `tt`, on the present circuit before the
+bias, OTA and clock generator were drawn, agrees: `sfdr_db` is 92.395 dB at the
+project's settings, 91.956 dB with the input 37° later and 92.158 dB at
+`reltol` 1e-5 with a 10 ps step, 0.439 dB apart against the 1 dB allowed
+(notes on transient accuracy under `doc/`).
 
 ## Layout of the repository
 
