@@ -95,23 +95,6 @@ set west 2.0
 load bias
 snap internal
 
-# Record a riser's landing on a track
-proc land {channel net x} {
-    global landings
-    dict lappend landings($channel) $net $x
-}
-
-# Record a channel's tracks in the given order and return its top
-proc channel {channel bottom nets} {
-    global landings track_pitch tracks
-    foreach net $nets index [lsearch -all $nets *] {
-        set xs [dict get $landings($channel) $net]
-        lappend tracks($net) [list [expr {$bottom + ($index + 0.5) * $track_pitch}] \
-            [tcl::mathfunc::max {*}$xs]]
-    }
-    return [expr {$bottom + [llength $nets] * $track_pitch}]
-}
-
 # Tie every body to its rail
 proc body_net {model} {
     expr {[string match pfet* $model] ? "vdd" : "vss"}
@@ -141,15 +124,7 @@ foreach row $rows {
             }
         }
     }
-    set gate_top [expr {$base + [llength $gate_nets] * $track_pitch}]
-    set centre [expr {$gate_top + 0.6 + $half}]
-    set strip_bottom [expr {$centre + $half + 0.6}]
-    foreach net $gate_nets index [lsearch -all $gate_nets *] {
-        set gate_track($net) [expr {$base + ($index + 0.5) * $track_pitch}]
-    }
-    foreach net $strip_nets index [lsearch -all $strip_nets *] {
-        set strip_track($net) [expr {$strip_bottom + ($index + 0.5) * $track_pitch}]
-    }
+    lassign [row_tracks $base $half $gate_nets $strip_nets] centre strip_bottom
 
     # Place each device and run its risers to the tracks
     set x $west
@@ -160,27 +135,7 @@ foreach row $rows {
         set unit [transistor $name $model $w $l $nf [expr {$x + $ring}] $centre]
         set x [expr {$x + 2 * $ring + $gap}]
 
-        lassign [dict get $unit gate] gate_x gate_y
-        via m1 $gate_x $gate_y
-        set track $gate_track($gate)
-        rect m2 [expr {$gate_x - $riser_width / 2}] [expr {$track - 0.185}] \
-            [expr {$gate_x + $riser_width / 2}] $gate_y
-        via m2 $gate_x $track
-        land gate$row_index $gate $gate_x
-
-        set terminals [list [body_net $model] [dict get $unit body]]
-        foreach strip [dict get $unit strips] index [lsearch -all [dict get $unit strips] *] {
-            lappend terminals [expr {$index % 2 ? $drain : $source}] [list $strip $centre]
-        }
-        foreach {net point} $terminals {
-            lassign $point riser_x riser_y
-            via m1 $riser_x $riser_y
-            set track $strip_track($net)
-            rect m2 [expr {$riser_x - $riser_width / 2}] $riser_y \
-                [expr {$riser_x + $riser_width / 2}] [expr {$track + 0.185}]
-            via m2 $riser_x $track
-            land strip$row_index $net $riser_x
-        }
+        join_unit $unit $row_index [list $drain $gate $source [body_net $model]] $l
     }
 
     # Cover a p-channel row with one n-well
@@ -203,15 +158,6 @@ foreach net $cap_nets index [lsearch -all $cap_nets *] {
 }
 set cap_bottom [expr {$base + [llength $cap_nets] * $track_pitch + 1.6}]
 
-# Drop an m4 riser from a plate to its track
-proc plate_riser {channel net x width top} {
-    global cap_track
-    set track $cap_track($net)
-    rect m4 [expr {$x - $width / 2.0}] [expr {$track - 0.25}] [expr {$x + $width / 2.0}] $top
-    via m3 $x $track
-    land $channel $net $x
-}
-
 # Place one capacitor by its lower west corner and return its east edge
 proc capacitor {name side net x} {
     global cap_bottom
@@ -219,8 +165,8 @@ proc capacitor {name side net x} {
     set centre_y [expr {$cap_bottom + $side / 2.0 + 0.2}]
     place [generate sky130_fd_pr__cap_mim_m3_1 w $side l $side] $name $centre_x $centre_y
     set plate_bottom [expr {$centre_y - $side / 2.0 + 0.3}]
-    plate_riser caps $net [expr {$centre_x - 0.73}] 1.0 $plate_bottom
-    plate_riser caps vss [expr {$centre_x + $side / 2.0 + 0.67}] 0.48 $plate_bottom
+    plate_riser cap_track caps $net [expr {$centre_x - 0.73}] 1.0 $plate_bottom
+    plate_riser cap_track caps vss [expr {$centre_x + $side / 2.0 + 0.67}] 0.48 $plate_bottom
     return [expr {$x + $side + 1.86}]
 }
 
@@ -288,7 +234,8 @@ foreach net $nets index [lsearch -all $nets *] {
     set low 1e9
     set high -1e9
     foreach entry $tracks($net) {
-        lassign $entry y east
+        set y [lindex $entry 0]
+        set east [lindex $entry end]
         rect m3 [expr {$spine_x - 0.25}] [expr {$y - $track_width / 2}] \
             [expr {$east + 0.25}] [expr {$y + $track_width / 2}]
         via m2 $spine_x $y

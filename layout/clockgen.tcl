@@ -366,20 +366,6 @@ proc add_net {listname net} {
     }
 }
 
-# Paint a via1 on a source or drain strip, narrow enough for the 0.44 um
-# finger pitch of the shortest devices
-proc strip_via {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-# Record a landing on a track
-proc land {channel net x} {
-    global landings
-    dict lappend landings($channel) $net $x
-}
-
 # Find each row's nets, channel by channel
 set row_index 0
 foreach row $rows {
@@ -422,25 +408,18 @@ foreach net [concat $inner_spines [lsort [array names net_rows]]] {
 }
 lappend spines {*}$port_spines
 
-# Drop an m4 riser from a point to a track of the row's strip channel
-proc plate_riser {net x width top} {
-    global strip_track row_index
-    set track $strip_track($net)
-    rect m4 [expr {$x - $width / 2.0}] [expr {$track - 0.25}] [expr {$x + $width / 2.0}] $top
-    via m3 $x $track
-    land strip$row_index $net $x
-}
-
 # Place one capacitor by its lower west corner and return its east edge and top
 # The kit's capacitor cell has its top plate 0.73 um west of its origin and
 # its bottom plate brought up to an m4 strip on its east side.
 proc capacitor_cell {name side top bottom x base} {
+    global row_index
     set centre_x [expr {$x + $side / 2.0 + 0.93}]
     set centre_y [expr {$base + $side / 2.0 + 0.2}]
     place [generate sky130_fd_pr__cap_mim_m3_1 w $side l $side] $name $centre_x $centre_y
     set plate_bottom [expr {$centre_y - $side / 2.0 + 0.3}]
-    plate_riser $top [expr {$centre_x - 0.73}] 1.0 $plate_bottom
-    plate_riser $bottom [expr {$centre_x + $side / 2.0 + 0.67}] 0.48 $plate_bottom
+    plate_riser strip_track strip$row_index $top [expr {$centre_x - 0.73}] 1.0 $plate_bottom
+    plate_riser strip_track strip$row_index $bottom \
+        [expr {$centre_x + $side / 2.0 + 0.67}] 0.48 $plate_bottom
     list [expr {$x + $side + 1.86}] [expr {$centre_y + $side / 2.0 + 0.6}]
 }
 
@@ -456,6 +435,7 @@ proc stack_up {x y} {
 # contacted on the west side. The north head and the ring are jogged
 # east and west in m2, so that the three m4 risers do not meet.
 proc resistor_cell {name length south north x base} {
+    global row_index
     set cell [generate sky130_fd_pr__res_high_po_0p35 w 0.35 l $length nx 1 viagl 100]
     set ring_y [expr {$length / 2.0 + 2.73}]
     set head_y [expr {$length / 2.0 + 1.0}]
@@ -466,7 +446,7 @@ proc resistor_cell {name length south north x base} {
     # Join the south head
     set y [expr {$centre_y - $head_y}]
     stack_up $centre_x $y
-    plate_riser $south $centre_x 0.4 $y
+    plate_riser strip_track strip$row_index $south $centre_x 0.4 $y
 
     # Join the north head
     set y [expr {$centre_y + $head_y}]
@@ -475,7 +455,7 @@ proc resistor_cell {name length south north x base} {
     rect m2 [expr {$centre_x - 0.13}] [expr {$y - 0.15}] [expr {$riser_x + 0.14}] [expr {$y + 0.15}]
     via m2 $riser_x $y
     via m3 $riser_x $y
-    plate_riser $north $riser_x 0.4 $y
+    plate_riser strip_track strip$row_index $north $riser_x 0.4 $y
 
     # Tie the guard ring to vss
     set ring_x [expr {$centre_x - 0.74}]
@@ -485,7 +465,7 @@ proc resistor_cell {name length south north x base} {
     rect m2 [expr {$riser_x - 0.14}] [expr {$y - 0.15}] [expr {$ring_x + 0.13}] [expr {$y + 0.15}]
     via m2 $riser_x $y
     via m3 $riser_x $y
-    plate_riser vss $riser_x 0.4 $y
+    plate_riser strip_track strip$row_index vss $riser_x 0.4 $y
     list [expr {$centre_x + 1.6}] [expr {$centre_y + $ring_y + 0.4}]
 }
 
@@ -502,16 +482,8 @@ foreach row $rows {
         lassign $device($name) model w
         set half [expr {max($half, $w / 2.0 + ([string match pfet* $model] ? 0.915 : 0.87))}]
     }
-    set gate_top [expr {$base + [llength $gate_nets($row_index)] * $track_pitch}]
-    set centre [expr {$gate_top + 0.6 + $half}]
-    set strip_bottom [expr {$centre + $half + 0.6}]
-    unset -nocomplain gate_track strip_track
-    foreach net $gate_nets($row_index) index [lsearch -all $gate_nets($row_index) *] {
-        set gate_track($net) [expr {$base + ($index + 0.5) * $track_pitch}]
-    }
-    foreach net $strip_nets($row_index) index [lsearch -all $strip_nets($row_index) *] {
-        set strip_track($net) [expr {$strip_bottom + ($index + 0.5) * $track_pitch}]
-    }
+    lassign [row_tracks $base $half $gate_nets($row_index) $strip_nets($row_index)] \
+        centre strip_bottom
     set strip_top [expr {$strip_bottom + [llength $strip_nets($row_index)] * $track_pitch}]
 
     # Place each device and run its risers to the tracks
@@ -542,41 +514,8 @@ foreach row $rows {
         set x [expr {$x + 2 * $ring}]
         set previous $pfet
 
-        lassign [dict get $unit gate] gate_x gate_y
-        via m1 $gate_x $gate_y
-
-        # Widen both gate pads of a short device to the minimum metal area
-        if {$l < 0.5} {
-            set north_y [expr {2 * $centre - $gate_y}]
-            foreach pad_y [list $gate_y $north_y] {
-                rect m1 [expr {$gate_x - 0.2}] [expr {$pad_y - 0.115}] \
-                    [expr {$gate_x + 0.2}] [expr {$pad_y + 0.115}]
-            }
-        }
-
-        set track $gate_track($gate)
-        rect m2 [expr {$gate_x - $riser_width / 2}] [expr {$track - 0.185}] \
-            [expr {$gate_x + $riser_width / 2}] $gate_y
-        via m2 $gate_x $track
-        land gate$row_index $gate $gate_x
-
-        set terminals [list [body_net $model] [dict get $unit body]]
-        foreach strip [dict get $unit strips] index [lsearch -all [dict get $unit strips] *] {
-            lappend terminals [expr {$index % 2 ? $drain : $source}] [list $strip $centre]
-        }
-        foreach {net point} $terminals {
-            lassign $point riser_x riser_y
-            if {$riser_y == $centre} {
-                strip_via $riser_x $riser_y
-            } else {
-                via m1 $riser_x $riser_y
-            }
-            set track $strip_track($net)
-            rect m2 [expr {$riser_x - $riser_width / 2}] $riser_y \
-                [expr {$riser_x + $riser_width / 2}] [expr {$track + 0.185}]
-            via m2 $riser_x $track
-            land strip$row_index $net $riser_x
-        }
+        join_unit $unit $row_index [list $drain $gate $source [body_net $model]] $l \
+            narrow {south north} 0.23
     }
     set row_east $x
 

@@ -120,3 +120,112 @@ proc transistor {name model w l nf x y} {
         body [list [expr {$x - $ring_x + 0.085}] [expr {$y + $ring_y - 0.27}]] \
         ring_x $ring_x ring_y $ring_y
 }
+
+# Routing on m3 tracks and m2 risers
+# These procedures work on globals of the calling script, which must set
+# track_pitch, riser_width and the row's gate_track and strip_track arrays.
+# The landings and tracks arrays are filled here.
+
+# Record a riser's landing on a track
+proc land {channel net x} {
+    global landings
+    dict lappend landings($channel) $net $x
+}
+
+# Record a channel's tracks in the given order and return its top
+# Each track keeps its y and the west and east ends of its landings.
+proc channel {channel bottom nets} {
+    global landings track_pitch tracks
+    foreach net $nets index [lsearch -all $nets *] {
+        set xs [dict get $landings($channel) $net]
+        lappend tracks($net) [list [expr {$bottom + ($index + 0.5) * $track_pitch}] \
+            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    return [expr {$bottom + [llength $nets] * $track_pitch}]
+}
+
+# Lay out a row's gate channel from base, the row above it and its strip
+# channel above that, and return the row's centre and the strip channel's
+# bottom
+proc row_tracks {base half gate_nets strip_nets} {
+    global gate_track strip_track track_pitch
+    unset -nocomplain gate_track strip_track
+    set gate_top [expr {$base + [llength $gate_nets] * $track_pitch}]
+    set centre [expr {$gate_top + 0.6 + $half}]
+    set strip_bottom [expr {$centre + $half + 0.6}]
+    foreach net $gate_nets index [lsearch -all $gate_nets *] {
+        set gate_track($net) [expr {$base + ($index + 0.5) * $track_pitch}]
+    }
+    foreach net $strip_nets index [lsearch -all $strip_nets *] {
+        set strip_track($net) [expr {$strip_bottom + ($index + 0.5) * $track_pitch}]
+    }
+    list $centre $strip_bottom
+}
+
+# Drop an m4 riser from a plate to its track, found by net in the global
+# array named by tracks
+proc plate_riser {tracks channel net x width top} {
+    upvar #0 $tracks track_of
+    set track $track_of($net)
+    rect m4 [expr {$x - $width / 2.0}] [expr {$track - 0.25}] [expr {$x + $width / 2.0}] $top
+    via m3 $x $track
+    land $channel $net $x
+}
+
+# Paint a via1 with both pads narrow, for strips at the 0.44 um pitch of
+# 0.15 um gates, where the usual wide m1 pad would close on the next strip
+proc strip_via {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Run a placed unit's gate, body and strips to the row's tracks
+# The strip vias are narrow on no device (wide), on devices shorter than
+# 0.5 um (short) or on every device (narrow). The gate pads named in pads
+# are widened to pad_height on devices shorter than 0.5 um, because the
+# generator draws them under the minimum m1 area.
+proc join_unit {unit row nets l {strips wide} {pads {}} {pad_height 0.0}} {
+    global gate_track strip_track riser_width
+    lassign $nets drain gate source body
+    set centre [dict get $unit y]
+    set short [expr {$l < 0.5}]
+
+    # Run the gate down to its track
+    lassign [dict get $unit gate] gate_x gate_y
+    via m1 $gate_x $gate_y
+    set track $gate_track($gate)
+    rect m2 [expr {$gate_x - $riser_width / 2}] [expr {$track - 0.185}] \
+        [expr {$gate_x + $riser_width / 2}] $gate_y
+    via m2 $gate_x $track
+    land gate$row $gate $gate_x
+
+    # Widen the gate pads of a short device
+    if {$short} {
+        foreach side $pads {
+            set pad_y [expr {$side eq "north" ? 2 * $centre - $gate_y : $gate_y}]
+            rect m1 [expr {$gate_x - 0.2}] [expr {$pad_y - $pad_height / 2.0}] \
+                [expr {$gate_x + 0.2}] [expr {$pad_y + $pad_height / 2.0}]
+        }
+    }
+
+    # Run the body and the strips up to their tracks
+    set terminals [list $body [dict get $unit body]]
+    foreach strip [dict get $unit strips] index [lsearch -all [dict get $unit strips] *] {
+        lappend terminals [expr {$index % 2 ? $drain : $source}] [list $strip $centre]
+    }
+    set narrow [expr {$strips eq "narrow" || ($strips eq "short" && $short)}]
+    foreach {net point} $terminals {
+        lassign $point riser_x riser_y
+        if {$narrow && $riser_y == $centre} {
+            strip_via $riser_x $riser_y
+        } else {
+            via m1 $riser_x $riser_y
+        }
+        set track $strip_track($net)
+        rect m2 [expr {$riser_x - $riser_width / 2}] $riser_y \
+            [expr {$riser_x + $riser_width / 2}] [expr {$track + 0.185}]
+        via m2 $riser_x $track
+        land strip$row $net $riser_x
+    }
+}

@@ -178,31 +178,6 @@ set capacitor_gap 1.5
 load ota
 snap internal
 
-# Record a riser's landing on a track
-proc land {channel net x} {
-    global landings
-    dict lappend landings($channel) $net $x
-}
-
-# Record a channel's tracks in the given order and return its top
-proc channel {channel bottom nets} {
-    global landings track_pitch tracks
-    foreach net $nets index [lsearch -all $nets *] {
-        set xs [dict get $landings($channel) $net]
-        lappend tracks($net) [list [expr {$bottom + ($index + 0.5) * $track_pitch}] \
-            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
-    return [expr {$bottom + [llength $nets] * $track_pitch}]
-}
-
-# Paint a via1 with both pads narrow, for strips at the short pitch of 0.15 um
-# gates, where the usual wide m1 pad would close on the next strip
-proc strip_via {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # Find a device's outline half-widths
 proc outline {name} {
     global device
@@ -238,15 +213,7 @@ foreach row $rows {
             }
         }
     }
-    set gate_top [expr {$base + [llength $gate_nets] * $track_pitch}]
-    set centre [expr {$gate_top + 0.6 + $half}]
-    set strip_bottom [expr {$centre + $half + 0.6}]
-    foreach net $gate_nets index [lsearch -all $gate_nets *] {
-        set gate_track($net) [expr {$base + ($index + 0.5) * $track_pitch}]
-    }
-    foreach net $strip_nets index [lsearch -all $strip_nets *] {
-        set strip_track($net) [expr {$strip_bottom + ($index + 0.5) * $track_pitch}]
-    }
+    lassign [row_tracks $base $half $gate_nets $strip_nets] centre strip_bottom
 
     # Place each device and run its risers to the tracks
     set start [expr {-$width / 2.0}]
@@ -258,41 +225,7 @@ foreach row $rows {
         set unit [transistor $name $model $w $l $nf [expr {$x + $ring}] $centre]
         set x [expr {$x + 2 * $ring + $gap}]
 
-        # Run the gate down to its track
-        lassign [dict get $unit gate] gate_x gate_y
-        via m1 $gate_x $gate_y
-        set track $gate_track($gate)
-        rect m2 [expr {$gate_x - $riser_width / 2}] [expr {$track - 0.185}] \
-            [expr {$gate_x + $riser_width / 2}] $gate_y
-        via m2 $gate_x $track
-        land gate$row_index $gate $gate_x
-
-        # Widen the north gate pad of a short finger, which the generator
-        # draws under the minimum m1 area
-        if {$l < 0.5} {
-            set pad_y [expr {2 * $centre - $gate_y}]
-            rect m1 [expr {$gate_x - 0.2}] [expr {$pad_y - 0.13}] \
-                [expr {$gate_x + 0.2}] [expr {$pad_y + 0.13}]
-        }
-
-        # Run the body and the strips up to their tracks
-        set terminals [list $body [dict get $unit body]]
-        foreach strip [dict get $unit strips] index [lsearch -all [dict get $unit strips] *] {
-            lappend terminals [expr {$index % 2 ? $drain : $source}] [list $strip $centre]
-        }
-        foreach {net point} $terminals {
-            lassign $point riser_x riser_y
-            if {$l < 0.5 && $riser_y == $centre} {
-                strip_via $riser_x $riser_y
-            } else {
-                via m1 $riser_x $riser_y
-            }
-            set track $strip_track($net)
-            rect m2 [expr {$riser_x - $riser_width / 2}] $riser_y \
-                [expr {$riser_x + $riser_width / 2}] [expr {$track + 0.185}]
-            via m2 $riser_x $track
-            land strip$row_index $net $riser_x
-        }
+        join_unit $unit $row_index [list $drain $gate $source $body] $l short north 0.26
     }
 
     # Keep the input pair's extent for its gate spines
@@ -312,15 +245,6 @@ foreach row $rows {
     set base [expr {[channel strip$row_index $strip_bottom $strip_nets] + 0.8}]
 }
 
-# Drop an m4 riser from a plate to its track
-proc plate_riser {channel net x width top} {
-    global plate_track
-    set track $plate_track($net)
-    rect m4 [expr {$x - $width / 2.0}] [expr {$track - 0.25}] [expr {$x + $width / 2.0}] $top
-    via m3 $x $track
-    land $channel $net $x
-}
-
 # Place one capacitor by its lower west corner and return its east edge
 # The kit's capacitor cell has its top plate 0.73 um west of its origin and
 # its bottom plate brought up to an m4 strip on its east side.
@@ -331,8 +255,9 @@ proc capacitor {channel name x bottom} {
     set centre_y [expr {$bottom + $side / 2.0 + 0.2}]
     place [generate sky130_fd_pr__cap_mim_m3_1 w $side l $side] $name $centre_x $centre_y
     set plate_bottom [expr {$centre_y - $side / 2.0 + 0.3}]
-    plate_riser $channel $top_net [expr {$centre_x - 0.73}] 1.0 $plate_bottom
-    plate_riser $channel $bottom_net [expr {$centre_x + $side / 2.0 + 0.67}] 0.48 $plate_bottom
+    plate_riser plate_track $channel $top_net [expr {$centre_x - 0.73}] 1.0 $plate_bottom
+    plate_riser plate_track $channel $bottom_net \
+        [expr {$centre_x + $side / 2.0 + 0.67}] 0.48 $plate_bottom
     return [expr {$x + $side + 1.86}]
 }
 
