@@ -286,9 +286,9 @@ the whole-circuit rows above still simulate their schematics with estimated
 wire loads. One ``signoff run signoff/dousamp.toml -j 4`` on a copy of the
 configuration with a layout key for each of the four leaves was stopped after
 the ``sfdr`` corners, which gave 82.67, 71.34, 69.51 and 79.83 dB at ``tt``,
-``ss_cold``, ``ss_hot`` and ``ff_hot``, and 1.172 mW at ``tt``. Each run took
-about ten minutes, against about four on the schematics, so a whole run on
-the four extractions would not fit CI's 30 minutes as the benches stand.
+``ss_cold``, ``ss_hot`` and ``ff_hot``, and 1.172 mW at ``tt``. Each of those runs
+took about ten minutes with a CI run sharing the machine, against 248 s for
+the same deck on the schematics inside that CI run's ``model`` bench.
 
 Plots
 -----
