@@ -52,12 +52,33 @@ and cold corner.
          | switches, 2 x 1 pF  |           |                  |
          +---------------------+           +------------------+
 
-The sampler is drawn in Magic (``layout/sampler.tcl``) and every whole-circuit
-figure below is simulated on its extraction. The bias, the clock generator and
-the OTA are simulated from their schematics with estimated wire loads.
+Every leaf is drawn in Magic by a script under ``layout/``, and each passes
+KLayout's and Magic's DRC and matches its schematic in LVS on its own
+(``signoff/sampler.toml``, ``signoff/bias.toml``, ``signoff/ota.toml``,
+``signoff/clockgen.toml``). Every whole-circuit figure below is simulated on
+the sampler's extraction, with the bias, the clock generator and the OTA from
+their schematics and estimated wire loads.
+
+==================  ==================  =========================================
+Leaf                Size                Own row on the extracted leaf
+==================  ==================  =========================================
+sampler             198.0 by 108.7 µm   ``switch_input`` 97.1 Ω at ``ss_hot``
+bias                140.9 by 127.7 µm   ``sink_line`` 36.2 µA at ``ss_cold``
+OTA                 227.5 by 258.8 µm   ``ota_gain`` 66.50 dB at ``ss_hot``
+clock generator     136.7 by 319.9 µm   ``clock_lead`` 0.593 ns at ``ff_hot``
+==================  ==================  =========================================
 
 .. image:: sampler_layout.png
-   :alt: Sampler layout, 198.0 by 104.5 um
+   :alt: Sampler layout, 198.0 by 108.7 um
+
+.. image:: bias_layout.png
+   :alt: Bias layout, 140.9 by 127.7 um
+
+.. image:: ota_layout.png
+   :alt: OTA layout, 227.5 by 258.8 um
+
+.. image:: clockgen_layout.png
+   :alt: Clock generator layout, 136.7 by 319.9 um
 
 Ports
 -----

@@ -205,13 +205,15 @@ Build everything and pass the tests, which is what CI runs:
 
     make check
 
-CI (`.ci/run`, which runs `make check`) took 2577 s on this machine's 8
-cores, from a clean clone with an empty `HOME`, and ended in `SIGNOFF OPEN` for
-`signoff/dousamp.toml` and `SIGNOFF PASS` for `signoff/sampler.toml`, with the
-figures of the table above. That is longer than the 30 minutes aimed at. The
-`model` bench takes about 10 minutes on one core and runs again for the
-`bootstrap_to_vss_model` fault, and the whole-circuit transients took 6 to 10
-minutes each with all cores busy.
+CI (`.ci/run`, which runs `make check`) took 1189 s on this machine's 8 cores,
+from a clean clone with an empty `HOME`, with nothing else running. It ended in
+`SIGNOFF OPEN` for `signoff/dousamp.toml` (only the out-of-reach
+`ota_gain_lowv` open, the four planted faults caught) and in `SIGNOFF PASS`
+for `signoff/sampler.toml`, `signoff/bias.toml`, `signoff/ota.toml` and
+`signoff/clockgen.toml`, with the figures of the tables above. The whole-circuit
+benches take most of it. The `model` bench runs its block runs and the
+transistors' `sfdr` deck side by side, and again for the
+`bootstrap_to_vss_model` fault.
 
 `make check` draws and netlists the leaves, draws the layouts, compiles
 the sequencer, runs the Tcl tests, routes the sequencer (`make flow`), runs
