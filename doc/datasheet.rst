@@ -304,12 +304,14 @@ sequencer, which the ``sequencer`` bench checks on the model alone. The bias,
 OTA and clock generator are drawn and each is signed off on its own
 (``signoff/bias.toml``, ``signoff/ota.toml``, ``signoff/clockgen.toml``), but
 the whole-circuit rows above still simulate their schematics with estimated
-wire loads. One ``signoff run signoff/dousamp.toml -j 4`` on a copy of the
-configuration with a layout key for each of the four leaves was stopped after
-the ``sfdr`` corners, which gave 82.67, 71.34, 69.51 and 79.83 dB at ``tt``,
-``ss_cold``, ``ss_hot`` and ``ff_hot``, and 1.172 mW at ``tt``. Each of those runs
-took about ten minutes with a CI run sharing the machine, against 248 s for
-the same deck on the schematics inside that CI run's ``model`` bench.
+wire loads. A whole run on the four extractions is not
+signed off yet. ``signoff run signoff/dousamp.toml`` on a copy of the
+configuration with a layout key for each leaf, with nothing else running,
+took 2272 s for its rows alone and missed ``wake_precharge`` (329.8 mV at
+``ss_cold``), ``stress_pair`` (2.222 V at ``ff_hot``, on a clock generator
+device) and ``stress_pair_cold`` (2.194 V). On it ``sfdr`` falls to 69.51 dB
+at ``ss_hot``, ``settle_high`` rises to 1.94 mV, and ``power`` is 1.172 mW
+(design notes, whole circuit on four drawn leaves).
 
 Plots
 -----

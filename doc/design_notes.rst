@@ -849,3 +849,33 @@ and the clock path takes the inner spines, which gives 4.01 ns. The channel
 routing still roughly doubles the schematic's delay, and the extra load slows
 ``phi1`` more than ``phi1e``, so the lead grows from 0.361 to 0.593 ns at
 ``ff_hot``. The whole circuit does not simulate this extraction yet.
+
+Whole circuit on four drawn leaves: first run
+---------------------------------------------
+With a layout key for the bias, the OTA and the clock generator as well as the
+sampler, ``signoff run signoff/dousamp.toml`` (on a copy of the configuration,
+nothing else running on the 8 cores) took 2272 s for its rows, against 803 s
+with three leaves as schematics, and missed three rows that the schematics
+meet. The faults were not run.
+
+=======================  =====================  =====================
+Row                      Three schematics       Four extractions
+=======================  =====================  =====================
+``sfdr``                 76.58 dB, ss_cold      69.51 dB, ss_hot
+``settle_high``          0.609 mV, ss_hot       1.940 mV
+``function``             1.165 mV, ss_hot       2.274 mV, ss_hot
+``power``                1.143 mW               1.172 mW
+``wake_precharge``       99.34 mV, ss_cold      329.8 mV, ss_cold
+``wake_ready_cm``        0.375 mV, ss_hot       0.906 mV, ss_cold
+``stress_pair``          2.064 V                2.222 V
+``stress_pair_cold``     2.069 V                2.194 V
+``noise``                206.7 µV               199.9 µV
+``pm_cm``                70.7°                  78.4°
+=======================  =====================  =====================
+
+Both stress rows peak on a device of the extracted clock generator
+(``xclock.x198``). The extracted clock generator takes 4.01 ns from ``clk`` to
+its phases at ``tt``, against 1.88 ns on the schematic, and the extracted OTA
+carries 3.7 pF of wiring, so the hold settles less far and the phases move
+against the sampler's. The causes of each miss were not traced further, and
+the configuration keeps the three leaves as schematics until they are.
