@@ -95,11 +95,6 @@ set west 2.0
 load bias
 snap internal
 
-# Tie every body to its rail
-proc body_net {model} {
-    expr {[string match pfet* $model] ? "vdd" : "vss"}
-}
-
 # Place the rows
 set base 0.0
 set row_index 0
@@ -150,24 +145,16 @@ foreach row $rows {
 }
 
 # Capacitors and the vcmi resistor
-# The kit's capacitor cell has its top plate 0.73 um west of its origin and
-# its bottom plate brought up to an m4 strip on its east side.
 set cap_nets {vss vcmi s1 s2 pd}
 foreach net $cap_nets index [lsearch -all $cap_nets *] {
     set cap_track($net) [expr {$base + ($index + 0.5) * $track_pitch}]
 }
 set cap_bottom [expr {$base + [llength $cap_nets] * $track_pitch + 1.6}]
 
-# Place one capacitor by its lower west corner and return its east edge
+# Place one capacitor, its bottom plate on vss, and return its east edge
 proc capacitor {name side net x} {
     global cap_bottom
-    set centre_x [expr {$x + $side / 2.0 + 0.93}]
-    set centre_y [expr {$cap_bottom + $side / 2.0 + 0.2}]
-    place [generate sky130_fd_pr__cap_mim_m3_1 w $side l $side] $name $centre_x $centre_y
-    set plate_bottom [expr {$centre_y - $side / 2.0 + 0.3}]
-    plate_riser cap_track caps $net [expr {$centre_x - 0.73}] 1.0 $plate_bottom
-    plate_riser cap_track caps vss [expr {$centre_x + $side / 2.0 + 0.67}] 0.48 $plate_bottom
-    return [expr {$x + $side + 1.86}]
+    lindex [mim $name $side $net vss $x $cap_bottom cap_track caps] 0
 }
 
 # Resistor segments in one poly snake

@@ -355,10 +355,6 @@ foreach row $rows {
 }
 set rows $expanded
 
-proc body_net {model} {
-    expr {[string match pfet* $model] ? "vdd" : "vss"}
-}
-
 proc add_net {listname net} {
     upvar $listname nets
     if {$net ni $nets} {
@@ -407,21 +403,6 @@ foreach net [concat $inner_spines [lsort [array names net_rows]]] {
     }
 }
 lappend spines {*}$port_spines
-
-# Place one capacitor by its lower west corner and return its east edge and top
-# The kit's capacitor cell has its top plate 0.73 um west of its origin and
-# its bottom plate brought up to an m4 strip on its east side.
-proc capacitor_cell {name side top bottom x base} {
-    global row_index
-    set centre_x [expr {$x + $side / 2.0 + 0.93}]
-    set centre_y [expr {$base + $side / 2.0 + 0.2}]
-    place [generate sky130_fd_pr__cap_mim_m3_1 w $side l $side] $name $centre_x $centre_y
-    set plate_bottom [expr {$centre_y - $side / 2.0 + 0.3}]
-    plate_riser strip_track strip$row_index $top [expr {$centre_x - 0.73}] 1.0 $plate_bottom
-    plate_riser strip_track strip$row_index $bottom \
-        [expr {$centre_x + $side / 2.0 + 0.67}] 0.48 $plate_bottom
-    list [expr {$x + $side + 1.86}] [expr {$centre_y + $side / 2.0 + 0.6}]
-}
 
 # Stack vias from m1 up to m4 on one point
 proc stack_up {x y} {
@@ -533,7 +514,7 @@ foreach row $rows {
     foreach name $band {
         if {[info exists capacitor($name)]} {
             lassign $capacitor($name) side plate bottom
-            lassign [capacitor_cell $name $side $plate $bottom $x $band_bottom] east north
+            lassign [mim $name $side $plate $bottom $x $band_bottom strip_track strip$row_index] east north
         } else {
             lassign $resistor($name) length south north_net
             lassign [resistor_cell $name $length $south $north_net $x $band_bottom] east north

@@ -172,6 +172,26 @@ proc plate_riser {tracks channel net x width top} {
     land $channel $net $x
 }
 
+# Place a MIM capacitor by its lower west corner, run its plates to the
+# tracks of the global array named by tracks, and return its east edge and top
+# The kit's capacitor cell has its top plate 0.73 um west of its origin and
+# its bottom plate brought up to an m4 strip on its east side.
+proc mim {name side top_net bottom_net x bottom tracks channel} {
+    set centre_x [expr {$x + $side / 2.0 + 0.93}]
+    set centre_y [expr {$bottom + $side / 2.0 + 0.2}]
+    place [generate sky130_fd_pr__cap_mim_m3_1 w $side l $side] $name $centre_x $centre_y
+    set plate_bottom [expr {$centre_y - $side / 2.0 + 0.3}]
+    plate_riser $tracks $channel $top_net [expr {$centre_x - 0.73}] 1.0 $plate_bottom
+    plate_riser $tracks $channel $bottom_net \
+        [expr {$centre_x + $side / 2.0 + 0.67}] 0.48 $plate_bottom
+    list [expr {$x + $side + 1.86}] [expr {$centre_y + $side / 2.0 + 0.6}]
+}
+
+# Tie a body to its rail
+proc body_net {model} {
+    expr {[string match pfet* $model] ? "vdd" : "vss"}
+}
+
 # Paint a via1 with both pads narrow, for strips at the 0.44 um pitch of
 # 0.15 um gates, where the usual wide m1 pad would close on the next strip
 proc strip_via {x y} {

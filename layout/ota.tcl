@@ -245,20 +245,11 @@ foreach row $rows {
     set base [expr {[channel strip$row_index $strip_bottom $strip_nets] + 0.8}]
 }
 
-# Place one capacitor by its lower west corner and return its east edge
-# The kit's capacitor cell has its top plate 0.73 um west of its origin and
-# its bottom plate brought up to an m4 strip on its east side.
+# Place one capacitor of the table and return its east edge
 proc capacitor {channel name x bottom} {
     global capacitor
     lassign $capacitor($name) side top_net bottom_net
-    set centre_x [expr {$x + $side / 2.0 + 0.93}]
-    set centre_y [expr {$bottom + $side / 2.0 + 0.2}]
-    place [generate sky130_fd_pr__cap_mim_m3_1 w $side l $side] $name $centre_x $centre_y
-    set plate_bottom [expr {$centre_y - $side / 2.0 + 0.3}]
-    plate_riser plate_track $channel $top_net [expr {$centre_x - 0.73}] 1.0 $plate_bottom
-    plate_riser plate_track $channel $bottom_net \
-        [expr {$centre_x + $side / 2.0 + 0.67}] 0.48 $plate_bottom
-    return [expr {$x + $side + 1.86}]
+    lindex [mim $name $side $top_net $bottom_net $x $bottom plate_track $channel] 0
 }
 
 # Place the capacitor rows, each above its own channel
