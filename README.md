@@ -126,7 +126,8 @@ four-segment poly snake between its two MIM capacitors, and every net is
 labelled on its m2 spine. KLayout and Magic find no DRC error, LVS matches 94
 devices and 10 ports, and the cell is 140.9 by 127.7 µm. The own row
 `sink_line` (the `ibias_n1` current from `biasrun` on full bias, 36 to 44 µA)
-reads from 36.2 µA at `ss_cold` to 40.6 µA at `ff_hot` on the extracted leaf.
+reads from 36.2 µA at `ss_cold` to 40.6 µA at `ff_hot` on the extracted leaf in
+the CI run that the tables here come from.
 `signoff/dousamp.toml` has no layout key for the bias yet, so the whole-circuit
 rows still simulate its schematic.
 
@@ -147,7 +148,7 @@ and Magic find no DRC error, LVS matches 94 devices and 20 ports, and the cell
 is 227.5 by 258.8 µm. The own row `ota_gain` (from `ota_dc`, at least 66 dB)
 reads 70.3 dB at `tt`, 71.4 dB at `ss_cold`, 66.5 dB at `ss_hot` and 66.9 dB at
 `ff_hot` on the extracted leaf, against 70.3, 71.4, 66.3 and 66.9 dB on the
-schematic. `signoff/dousamp.toml` has no layout key for the OTA yet, so the
+schematic (`ota_dc` under `signoff/dousamp.toml`), both in the same CI run. `signoff/dousamp.toml` has no layout key for the OTA yet, so the
 whole-circuit rows still simulate its schematic.
 
 ![OTA layout](doc/ota_layout.png)
@@ -168,7 +169,7 @@ p-channel device of this leaf touches a boosted node, so every n-well is on
 `vdd`. KLayout and Magic find no DRC error, netgen matches the layout to the
 schematic uniquely with its 16 ports, and the cell is 136.7 by 319.9 µm.
 
-The own rows run `clocks` on the extracted leaf:
+The own rows run `clocks` on the extracted leaf, in the same CI run:
 
 | Corner | `clock_lead`, at least 0.3 ns | `clock_gap`, at least 0.5 ns | Clock to phase edges (`delay_ns`) |
 |---|---|---|---|
@@ -177,7 +178,8 @@ The own rows run `clocks` on the extracted leaf:
 | ss_hot | 1.047 ns | 2.613 ns | 5.93 ns |
 | ff_hot | 0.593 ns | 1.482 ns | 3.17 ns |
 
-On the schematic the same bench gives a lead of 0.487 ns at `tt` and 0.361 ns
+On the schematic (`clocks` under `signoff/dousamp.toml`, same run) the bench
+gives a lead of 0.487 ns at `tt` and 0.361 ns
 at `ff_hot`, a gap of 0.829 and 0.699 ns, and a delay of 1.88 and 1.48 ns.
 The wiring of the extracted leaf (17 to 108 fF on each net of the clock
 gate, latch, delays and drivers) slows the `phi1` path more than the
@@ -205,7 +207,7 @@ Build everything and pass the tests, which is what CI runs:
 
     make check
 
-CI (`.ci/run`, which runs `make check`) took 1189 s on this machine's 8 cores,
+CI (`.ci/run`, which runs `make check`) took 1163 s on this machine's 8 cores,
 from a clean clone with an empty `HOME`, with nothing else running. It ended in
 `SIGNOFF OPEN` for `signoff/dousamp.toml` (only the out-of-reach
 `ota_gain_lowv` open, the four planted faults caught) and in `SIGNOFF PASS`
