@@ -57,7 +57,9 @@ KLayout's and Magic's DRC and matches its schematic in LVS on its own
 (``signoff/sampler.toml``, ``signoff/bias.toml``, ``signoff/ota.toml``,
 ``signoff/clockgen.toml``). Every whole-circuit figure below is simulated on
 the sampler's extraction, with the bias, the clock generator and the OTA from
-their schematics and estimated wire loads.
+their schematics and estimated wire loads. The sizes and the own rows below
+come from the CI run of the results table (``make check`` on a clean clone),
+worst over the four corners.
 
 ==================  ==================  =========================================
 Leaf                Size                Own row on the extracted leaf
