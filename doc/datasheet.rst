@@ -192,7 +192,7 @@ Supply ``vdd``              1.62 to 1.98 V      every row at ``ss_cold``,
 Temperature                 -40 to 85 °C        the same corners
 Clock                       10 MHz on range 0,  ``sfdr`` and ``settle`` at every
                             2.5 MHz on range 1  corner
-Clock duty cycle            40 to 60 %          ``make conditions``
+Clock duty cycle            40 to 50 %          ``make conditions``
 Reference current ``iref``  10 µA ± 10 %        ``make conditions``
 Input common mode           0.8 to 1.0 V        ``make conditions``
 Input source                100 Ω each side     every whole-circuit bench
@@ -214,8 +214,10 @@ Input common mode          0.8 V     83.70 dB
 Input common mode          1.0 V     83.38 dB
 =========================  ========  =========
 
-At 60 % duty the hold phase is 40 ns, so the margin over 62 dB shrinks to
-6.1 dB. Below 40 % duty was not run.
+These runs simulate the OTA, bias and clock generator from their schematics.
+At 60 % duty the hold phase is 40 ns, and with all four leaves drawn the SFDR
+fails 62 dB at ``ss_hot``, so the duty cycle is limited to 50 %. Below 40 %
+duty was not run.
 
 Results
 -------

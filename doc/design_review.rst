@@ -263,7 +263,7 @@ Review of the specification as built
 
 The built circuit was read again as at a design review, with its wake-up and
 ``sfdr`` waveforms at every corner, and the plan for settled records was then
-read against it. F1 to F3 are the findings on the circuit, G1 to G4 those on
+read against it. F1 to F4 are the findings on the circuit, G1 to G4 those on
 that plan. "The whole run" is ``signoff run signoff/dousamp.toml`` on the tree
 that carries this file.
 
@@ -312,6 +312,12 @@ that carries this file.
        CMFB's share of the sinks is left as it is.
      - ``cm_error_mv`` of the eight ``sfdr_mismatch`` samples in the whole
        run.
+   * - F4
+     - At 60 % duty (40 ns hold) with all four leaves drawn, SFDR fails 62 dB
+       at ``ss_hot``; the datasheet allowed 60 %.
+     - risks
+     - Duty cycle limited to 50 %.
+     - Not run: ``make conditions`` uses three schematic leaves.
    * - G1
      - A combinational path from ``sleep`` to ``enable`` under the 20 ns input
        and 90 ns output delays of a 100 ns clock has about -10 ns of setup
