@@ -207,8 +207,9 @@ Build everything and pass the tests, which is what CI runs:
 
     make check
 
-CI (`.ci/run`, which runs `make check`) took 1163 s on this machine's 8 cores,
-from a clean clone with an empty `HOME`, with nothing else running. It ended in
+CI (`.ci/run`, which runs `make check`) took 1577 s on this machine's 8 cores,
+from a clean clone with an empty `HOME`, with no other job started meanwhile.
+It ended in
 `SIGNOFF OPEN` for `signoff/dousamp.toml` (only the out-of-reach
 `ota_gain_lowv` open, the four planted faults caught) and in `SIGNOFF PASS`
 for `signoff/sampler.toml`, `signoff/bias.toml`, `signoff/ota.toml` and
